@@ -1,0 +1,46 @@
+* amplifier gain at 125 kHz and bandwidth, in hold
+
+vdd vdd 0 {vdd}
+ven on 0 {vdd}
+vclk clk 0 0
+
+* REFERENCE
+iref0 irp 0 1u
+xmr1 irp irp vdd vdd sg13_lv_pmos w=2u l=4u
+xmr2 iref irp vdd vdd sg13_lv_pmos w=2u l=4u
+xbias vdd 0 iref on ib_det ib_trim ib_amp wur_bias
+rdet ib_det 0 600k                       ; detector's bias input stand-in
+
+* INPUT
+* differential source through the follower's output resistance
+vinp inp 0 0.3 ac 0.5
+vinn inn 0 0.3 ac -0.5
+rsp inp det_p 35k
+rsn inn det_n 35k
+
+* AMPLIFIER AND ITS LOAD
+xamp vdd 0 det_p det_n ib_amp ib_trim on 0 0 0 0 0 0 amp_p amp_n wur_fgamp
+xcmp vdd 0 amp_p amp_n clk 0 dout wur_comparator
+
+* DC PATHS
+* reset switches open; 1e9 H from each output to its floating gate holds the reset operating point
+lh1p xamp.out1p xamp.fg1p 1e9
+lh1n xamp.out1n xamp.fg1n 1e9
+lh2p amp_p xamp.fg2p 1e9
+lh2n amp_n xamp.fg2n 1e9
+
+.ac dec 50 1k 100meg
+
+.control
+run
+let g = vdb(amp_p, amp_n)
+meas ac gain_db find g at=125k
+let g3 = gain_db - 3
+meas ac bw when g=g3 fall=1
+let gain = 10^(gain_db/20)
+let bw_khz = bw/1000
+echo "gain = $&gain"
+echo "bw_khz = $&bw_khz"
+.endc
+
+.end

@@ -1,0 +1,105 @@
+* wur_fgamp: two-stage auto-zeroed floating-gate inverter amplifier
+
+.subckt wur_fgamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1 rst2 trim0 trim1 trim2 trim3 amp_p amp_n
+
+* BIAS AND CONTROL
+xbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b wur_fgbias
+
+* STAGES
+* the feedback plates (fbp, fbn) close on the outputs here; the stability bench breaks them
+xs1 vdd vss det_p det_n fg1p fg1n out1p out1n out1p out1n ib_amp en r1 r1b wur_fgstage1
+xs2 vdd vss out1p out1n fg2p fg2n amp_p amp_n amp_p amp_n ib_amp en r2 r2b wur_fgstage2
+
+* THRESHOLD
+* the replica side (fg1n) takes the step, so code 8 asks det_p to exceed det_n by 1.6 mV
+xtrim vdd vss fg1p fg1n ib_trim trim0 trim1 trim2 trim3 wur_trim
+
+.ends wur_fgamp
+
+* stage 1: 0.75 uA an inverter, Cin/Cf = 2 pF / 0.145 pF, sized with the inverter gain for a total near 100
+.subckt wur_fgstage1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
+x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb wur_fgstage
++ wtop=6u wbot=2u wp=4.2u wn=1.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u
++ cin=36.47u cf=9.7u csw=0.5u
+.ends wur_fgstage1
+
+* stage 2: 0.25 uA an inverter, Cin/Cf = 0.5 pF / 41 fF
+.subckt wur_fgstage2 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
+x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb wur_fgstage
++ wtop=2u wbot=1u wp=2u wn=0.5u wtopr=1u wbotr=0.5u wpr=2u wnr=0.5u
++ cin=18.2u cf=5.1u csw=0.3u
+.ends wur_fgstage2
+
+* control inverters and the local PMOS diode fed by ib_amp
+.subckt wur_fgbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b
+xib enb bias_en vdd vss wur_fg_inv
+xie en enb vdd vss wur_fg_inv
+xir1 r1b rst1 vdd vss wur_fg_inv
+xjr1 r1 r1b vdd vss wur_fg_inv
+xir2 r2b rst2 vdd vss wur_fg_inv
+xjr2 r2 r2b vdd vss wur_fg_inv
+
+* LOCAL BIAS
+* ib_amp pulls 1 uA out of the diode, 0.25 uA a unit of 1u/4u
+xpd1 ib_amp ib_amp vdd vdd sg13_lv_pmos w=1u l=4u
+xpd2 ib_amp ib_amp vdd vdd sg13_lv_pmos w=1u l=4u
+xpd3 ib_amp ib_amp vdd vdd sg13_lv_pmos w=1u l=4u
+xpd4 ib_amp ib_amp vdd vdd sg13_lv_pmos w=1u l=4u
+xpoff1 ib_amp en pbo vdd sg13_lv_pmos w=0.3u l=0.13u     ; power-down pull-up, two devices in series
+xpoff2 pbo en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+.ends wur_fgbias
+
+* one differential stage: two inverters on a shared top current source and a shared bottom device
+.subckt wur_fgstage vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
++ wtop=6u wbot=2u wp=4.2u wn=1.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u cin=36.47u cf=9.7u csw=0.5u
+
+* STARVE DEVICES
+* top is the current source (l=4u for output resistance), bottom is a triode device, gate on en,
+* which defines the common mode; both nodes are virtual grounds for the differential signal
+xtop st pb vdd vdd sg13_lv_pmos w={wtop} l=4u
+xbot sb en vss vss sg13_lv_nmos w={wbot} l=0.5u
+
+* INVERTERS
+* l=1u keeps the inverter gain near 80 in weak inversion
+xpp outp fgp st vdd sg13_lv_pmos w={wp} l=1u
+xnp outp fgp sb vss sg13_lv_nmos w={wn} l=1u
+xpn outn fgn st vdd sg13_lv_pmos w={wp} l=1u
+xnn outn fgn sb vss sg13_lv_nmos w={wn} l=1u
+
+* CLAMP LEVEL
+* self-biased replica at the inverters' current density gives the reset level for the T-switch middles
+xtopr str pb vdd vdd sg13_lv_pmos w={wtopr} l=4u
+xbotr sbr en vss vss sg13_lv_nmos w={wbotr} l=0.5u
+xppr vcl vcl str vdd sg13_lv_pmos w={wpr} l=1u
+xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=1u
+
+* COUPLING CAPACITORS
+* floating gates on the top plates
+xcinp fgp inp cap_cmim w={cin} l={cin}
+xcinn fgn inn cap_cmim w={cin} l={cin}
+xcfp fgp fbp cap_cmim w={cf} l={cf}
+xcfn fgn fbn cap_cmim w={cf} l={cf}
+
+* T RESET SWITCHES
+* gate to middle to output; in hold the middle is clamped to the reset level, so the switch
+* on the floating gate sees almost no drain-source voltage and leaks little
+xs1p fgp rst midp vss sg13_lv_nmos w={csw} l=0.13u
+xs2p midp rst outp vss sg13_lv_nmos w={csw} l=0.13u
+xs3p midp rstb vcl vss sg13_lv_nmos w=0.15u l=0.13u
+xs1n fgn rst midn vss sg13_lv_nmos w={csw} l=0.13u
+xs2n midn rst outn vss sg13_lv_nmos w={csw} l=0.13u
+xs3n midn rstb vcl vss sg13_lv_nmos w=0.15u l=0.13u
+
+* WIRE ESTIMATES
+cwfgp fgp vss 5f      ; estimated wiring on each floating gate
+cwfgn fgn vss 5f
+cwop outp vss 10f     ; estimated wiring on each output
+cwon outn vss 10f
+
+.ends wur_fgstage
+
+.subckt wur_fg_inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends wur_fg_inv
