@@ -1,4 +1,4 @@
-* amplifier gain at 125 kHz and bandwidth, in hold
+wur amplifier gain at 125 kHz and bandwidth, in hold
 
 vdd vdd 0 {vdd}
 ven on 0 {vdd}

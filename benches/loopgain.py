@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Loop gain and phase margin from a double-injection probe (Middlebrook)."""
 import math
 import os
 import sys

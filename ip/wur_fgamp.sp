@@ -1,14 +1,12 @@
-* wur_fgamp: two-stage auto-zeroed floating-gate inverter amplifier
-
 .subckt wur_fgamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1 rst2 trim0 trim1 trim2 trim3 amp_p amp_n
 
 * BIAS AND CONTROL
-xbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b wur_fgbias
+xbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b enb wur_fgbias
 
 * STAGES
 * the feedback plates (fbp, fbn) close on the outputs here; the stability bench breaks them
-xs1 vdd vss det_p det_n fg1p fg1n out1p out1n out1p out1n ib_amp en r1 r1b wur_fgstage1
-xs2 vdd vss out1p out1n fg2p fg2n amp_p amp_n amp_p amp_n ib_amp en r2 r2b wur_fgstage2
+xs1 vdd vss det_p det_n fg1p fg1n out1p out1n out1p out1n ib_amp en enb r1 r1b wur_fgstage1
+xs2 vdd vss out1p out1n fg2p fg2n amp_p amp_n amp_p amp_n ib_amp en enb r2 r2b wur_fgstage2
 
 * THRESHOLD
 * the replica side (fg1n) takes the step, so code 8 asks det_p to exceed det_n by 1.6 mV
@@ -17,21 +15,21 @@ xtrim vdd vss fg1p fg1n ib_trim trim0 trim1 trim2 trim3 wur_trim
 .ends wur_fgamp
 
 * stage 1: 0.75 uA an inverter, Cin/Cf = 2 pF / 0.145 pF, sized with the inverter gain for a total near 100
-.subckt wur_fgstage1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
-x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb wur_fgstage
+.subckt wur_fgstage1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb
+x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb wur_fgstage
 + wtop=6u wbot=2u wp=4.2u wn=1.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u
 + cin=36.47u cf=9.7u csw=0.5u
 .ends wur_fgstage1
 
 * stage 2: 0.25 uA an inverter, Cin/Cf = 0.5 pF / 41 fF
-.subckt wur_fgstage2 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
-x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb wur_fgstage
+.subckt wur_fgstage2 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb
+x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb wur_fgstage
 + wtop=2u wbot=1u wp=2u wn=0.5u wtopr=1u wbotr=0.5u wpr=2u wnr=0.5u
 + cin=18.2u cf=5.1u csw=0.3u
 .ends wur_fgstage2
 
 * control inverters and the local PMOS diode fed by ib_amp
-.subckt wur_fgbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b
+.subckt wur_fgbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b enb
 xib enb bias_en vdd vss wur_fg_inv
 xie en enb vdd vss wur_fg_inv
 xir1 r1b rst1 vdd vss wur_fg_inv
@@ -51,7 +49,7 @@ xpoff2 pbo en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends wur_fgbias
 
 * one differential stage: two inverters on a shared top current source and a shared bottom device
-.subckt wur_fgstage vdd vss inp inn fgp fgn fbp fbn outp outn pb en rst rstb
+.subckt wur_fgstage vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb
 + wtop=6u wbot=2u wp=4.2u wn=1.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u cin=36.47u cf=9.7u csw=0.5u
 
 * STARVE DEVICES
@@ -90,6 +88,16 @@ xs3p midp rstb vcl vss sg13_lv_nmos w=0.15u l=0.13u
 xs1n fgn rst midn vss sg13_lv_nmos w={csw} l=0.13u
 xs2n midn rst outn vss sg13_lv_nmos w={csw} l=0.13u
 xs3n midn rstb vcl vss sg13_lv_nmos w=0.15u l=0.13u
+
+* POWER-DOWN CLAMPS
+* unpowered, the outputs, the bottom starve nodes and the clamp level would have no DC path,
+* and through the closed resets neither would the floating gates; that also stops ngspice's
+* operating point at slow
+xoffp outp enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffn outn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffb sb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffbr sbr enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffcl vcl enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * WIRE ESTIMATES
 cwfgp fgp vss 5f      ; estimated wiring on each floating gate

@@ -1,5 +1,3 @@
-* wur_trim: 4-bit threshold array on the first floating gates
-
 .subckt wur_trim vdd vss fg_sig fg_ref ib_trim trim0 trim1 trim2 trim3
 
 * STEP LEVEL

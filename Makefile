@@ -1,0 +1,78 @@
+CONFIG := signoff/devwakereceiver.toml
+CORNER ?= typ
+CORNERS := typ slow fast
+BUILD := build/rtl
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+SEQUENCER_RTL := rtl/wur_sequencer.sv
+COSIM_RTL := $(SEQUENCER_RTL) rtl/wur_sequencer_cosim.sv
+
+.PHONY: all chain chain-long mismatch check test rtl synth layout extract predict datasheet clean
+
+all: rtl synth
+
+# TOOL AND KIT CHECKS
+need_tool = @command -v $(1) >/dev/null || { echo "make $@: $(1) is not installed or not on PATH" >&2; exit 1; }
+need_kit = @test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set" >&2; exit 1; }; \
+	test -f $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib -a -f $(STDCELL)/spice/sg13g2_stdcell.spice || \
+	{ echo "make $@: no IHP SG13G2 standard cells under $(STDCELL)" >&2; exit 1; }
+need_corner = @case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	*) echo "make $@: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
+
+# RECEIVER RUNS
+chain: rtl
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+chain-long: rtl
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(CONFIG) chain_long --corner $(CORNER)
+
+mismatch: rtl
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
+
+# TESTS AND SIGN-OFF
+test:
+	$(call need_tool,python3)
+	python3 -m pytest -q tests
+
+check: rtl synth test
+	$(call need_tool,signoff)
+	signoff run $(CONFIG)
+
+# NOT BUILT YET
+layout extract predict datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
+
+# COSIM IMAGE
+$(BUILD):
+	mkdir -p $@
+
+rtl: $(BUILD)/wur_sequencer.vvp
+
+$(BUILD)/wur_sequencer.vvp: $(COSIM_RTL) | $(BUILD)
+	$(call need_tool,iverilog)
+	iverilog -g2012 -Wall -s wur_sequencer_cosim -o $@ $(COSIM_RTL)
+
+# KIT-CELL NETLIST
+# The Yosys script cannot read PDK_ROOT, so it reaches the kit through a link.
+synth: $(BUILD)/wur_sequencer_cells.sp
+
+$(BUILD)/wur_sequencer_cells.v: $(SEQUENCER_RTL) flow/synth_sequencer.ys | $(BUILD)
+	$(call need_tool,yosys)
+	$(need_kit)
+	ln -sfn $(STDCELL) $(BUILD)/stdcell
+	yosys -q -l $(BUILD)/synth_sequencer.log flow/synth_sequencer.ys
+	@grep -E "cells|sg13g2_" $(BUILD)/wur_sequencer_cells.stat
+
+$(BUILD)/wur_sequencer_cells.sp: $(BUILD)/wur_sequencer_cells.v flow/verilog_to_spice.py
+	$(call need_tool,python3)
+	$(need_kit)
+	python3 flow/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+wur bias currents into their loads, and power-down supply current
+
+vdd vdd 0 {vdd}
+vdig vdg 0 {vdd}
+
+* REFERENCE
+* the reference diode and the bench inverters have their own supplies, so vdd carries the
+* blocks, their loads and whatever the iref pin takes
+vdref vdr 0 {vdd}
+iref0 irp 0 1u
+xmr0 irp irp vdr vdr sg13_lv_pmos w=2u l=10u
+xmr1 iref irp vdd vdd sg13_lv_pmos w=2u l=10u
+vmr iref irefx 0
+
+* ENABLE
+* on from the start, off from 5 us to 25 us, then on again
+ven en_src 0 pwl(0 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+xen1 bias_en en_src vdg 0 sg13g2_inv_1
+
+xbias vdd 0 irefx bias_en ib_det ib_trim ib_amp wur_bias
+
+* DETECTOR
+vmd ib_det ibdx 0
+rrf rf_in 0 50
+xdet vdd 0 rf_in ibdx bias_en det_p det_n wur_detector
+xcp det_p 0 cap_cmim w=36.47u l=36.47u
+xcn det_n 0 cap_cmim w=36.47u l=36.47u
+
+* TRIM STEP RESISTOR
+vmt ib_trim ibtx 0
+xrt ibtx 0 0 rppd w=0.5u l=23.8u b=3
+xct ibtx 0 cap_cmim w=18.2u l=18.2u
+
+* AMPLIFIER PMOS DIODE
+* four 1u/4u diodes at vdd with the amplifier's own power-down pull-up
+vma ibax ib_amp 0
+xpd1 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
+xpd2 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
+xpd3 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
+xpd4 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
+xen2 en_amp bias_en vdg 0 sg13g2_inv_1
+xen3 en_ampb en_amp vdg 0 sg13g2_inv_1
+xpoff1 ibax en_ampb pbo vdd sg13_lv_pmos w=0.3u l=0.13u
+xpoff2 pbo en_ampb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+.option method=gear reltol=1e-4
+.tran 10n 35u
+
+.control
+save i(vdd) i(vmr) i(vmd) i(vmt) i(vma) iref
+run
+meas tran i_det avg i(vmd) from=3u to=5u
+meas tran i_trim avg i(vmt) from=3u to=5u
+meas tran i_amp avg i(vma) from=3u to=5u
+meas tran i_ref avg i(vmr) from=3u to=5u
+meas tran i_pd avg i(vdd) from=20u to=25u
+meas tran i_ref_pd avg i(vmr) from=20u to=25u
+meas tran i_det2 avg i(vmd) from=33u to=35u
+let ib_det_ua = i_det*1e6
+let ib_trim_ua = i_trim*1e6
+let ib_amp_ua = i_amp*1e6
+let iref_ua = i_ref*1e6
+let pd_na = -i_pd*1e9
+let iref_pd_na = i_ref_pd*1e9
+let rewake_ua = i_det2*1e6
+echo "ib_det_ua = $&ib_det_ua"
+echo "ib_trim_ua = $&ib_trim_ua"
+echo "ib_amp_ua = $&ib_amp_ua"
+echo "iref_ua = $&iref_ua"
+echo "pd_na = $&pd_na"
+echo "iref_pd_na = $&iref_pd_na"
+echo "rewake_ua = $&rewake_ua"
+.endc
+
+.end

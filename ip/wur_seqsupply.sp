@@ -1,0 +1,32 @@
+.subckt wur_seqsupply vdd vss en vdd_seq en_seq
+
+* ENABLE INVERTER
+* always on, so both pull-downs are minimum length: the kit's NMOS leaks least at l=0.13u,
+* and the stack of two cuts it further at fast
+xpen enb en vdd vdd sg13_lv_pmos w=0.3u l=1u
+xnen1 enb en stack vss sg13_lv_nmos w=0.3u l=0.13u
+xnen2 stack en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* HEADER
+* about 1.7 kohm at slow, held to tens of mV by the decoupling on the clock edges;
+* l=0.5u keeps the off current near 0.3 nA/um at fast
+xhead vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u
+xdecap vdd_seq vss cap_cmim w=30u l=30u      ; 1.35 pF
+
+* RESET DELAY
+* en_seq follows en up only after the rail has charged the RC (about 35 ns), and falls
+* within nanoseconds of en, because the NMOS discharges the capacitor directly.
+* In power-down the whole chain sits on the collapsed rail, so the sequencer's outputs,
+* rst1 and rst2 included, rest near 0 V until en_seq resets the flops at the next wake-up.
+xpdel charge enb vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=0.13u
+xrdel charge delayed vss rppd w=0.5u l=192u b=0     ; 100 kohm
+xcdel delayed vss cap_cmim w=18u l=18u               ; 0.5 pF
+xndel delayed enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* RESET BUFFER
+xpsh delayed_b delayed vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=0.13u
+xnsh delayed_b delayed vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpout en_seq delayed_b vdd_seq vdd_seq sg13_lv_pmos w=1u l=0.13u
+xnout en_seq delayed_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+.ends wur_seqsupply
