@@ -10,9 +10,9 @@ xrx vdd 0 rf_in iref bias_en rst1 rst2 trim0 trim1 trim2 trim3 clk comp_en dout 
 cload dout 0 5f
 
 .control
-* trtol 15 keeps the carrier near 15 points a cycle; the detector level reads about 15% below
-* the detector bench's finer step, so the chain decodes with less signal than the circuit gives
-set xtrtol=15
+* trtol 30 keeps the run near 5.5 minutes; the detector level then reads about 26% below the
+* detector bench's finer step, so the chain decodes with less signal than the circuit gives
+set xtrtol=30
 save en clk valid dout
 tran 10n $&tstop
 linearize en clk valid dout

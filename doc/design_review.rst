@@ -64,8 +64,9 @@ Findings on the first plan
    * - R7
      - Twelve flip-flops and 33 gates come to about 59 nA at fast and 85 C against 40 nA.
      - Likely blocks power-down
-     - At most 10 flip-flops; supply switch for the sequencer if the first standby run is over.
-     - ``sequencer_leak`` and ``standby`` at fast.
+     - At most 10 flip-flops. The first standby run put the sequencer at 321 nA, so it now
+       sits behind a supply switch with a power-up reset (``wur_seqsupply``).
+     - ``sequencer_leak`` and ``standby`` at fast; the planted fault of the switch's polarity.
    * - R8
      - With Cin/Cf of 10 and inverter gains of 30 to 100 the total gain is 52 to 80, and the
        drift shares overrun.

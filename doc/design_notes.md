@@ -42,6 +42,6 @@
 
 **Carrier step.** The default step gave about 7 points a carrier cycle and read the match 33% low. With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
 
-**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, which gave about 55 points a carrier cycle and a chain run of over 10 minutes. The chain decks set `xtrtol` to 15, which gives about 15 points a cycle and a run near 5 minutes at typ. The detector level in the chain then reads about 15% below the detector bench (8.5 mV against 10.1 mV at typ), so the chain decodes with less signal than the circuit gives.
+**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, which gave about 55 points a carrier cycle and a chain run of over 10 minutes. The chain decks set `xtrtol` to 30, which brings a run at typ to about 5.5 minutes. The detector level in the chain then reads 7.4 mV against 10.1 mV in the detector bench at typ, so the chain decodes with about a quarter less signal than the circuit gives. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
 
 **Control variable named like a node.** In the test of the trip search, the stand-in comparator's output node was named `decided`, like the search's own variable, and the search then read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. The node was renamed, and no bench names a node like a variable of the search.
