@@ -19,7 +19,33 @@ comparator decides at 1 MHz. A small SystemVerilog sequencer orders the wake-up.
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads); no
 block is drawn yet, so there is no extracted figure. Each names the `signoff sim` bench that
-printed it. RESULTS_TABLE
+printed it.
+
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Chain bit errors, wake from power-down then 0, 1, 0, 1 at -40 dBm | 0 | 0 | 0 | 0 | `chain` |
+| Wake-up, `en` to the first decision after which all are right | at most 20 us | 15.0 us | 15.0 us | 15.0 us | `chain` |
+| Residual offset, 30 samples | within 0.6 mV | 0.134 mV | 0.124 mV | 0.152 mV | `offset` |
+| Offset before auto-zero, 30 samples (printed only) | none | 11.5 mV | 11.6 mV | 11.4 mV | `offset` |
+| Drift over 100 us, worst of 10 samples | within 0.4 mV | | | -0.050 mV | `drift` |
+| Active current | at most 26 uA | 9.57 uA | | | `current` |
+| Power-down current | at most 150 nA | | | 34.5 nA | `standby` |
+| Phase margin, stage 1 / stage 2 | at least 60 deg | 128 / 114 deg | 125 / 111 deg | 132 / 117 deg | `stability` |
+| Detector level at -40 dBm, tuned / +10% / -10% node capacitance | at least 3 mV | 10.1 / 5.6 / 8.8 mV | 12.4 / 7.0 / 11.0 mV | 8.5 / 4.7 / 7.5 mV | `detector` |
+| Amplifier gain at 125 kHz | 80 to 120 | 94.0 | 103.2 | 84.9 | `amplifier` |
+| Amplifier bandwidth | 400 to 800 kHz | 507 kHz | 513 kHz | 519 kHz | `amplifier` |
+| Threshold at code 8 (input-referred trip point) | 1.4 to 1.8 mV | 1.60 mV | 1.71 mV | 1.49 mV | `threshold` |
+| `dout` at +1.4 mV / +1.8 mV, code 8 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | `threshold` |
+| Comparator decision time, 1 mV input | at most 200 ns | 5.9 ns | 8.7 ns | 4.8 ns | `comparator` |
+| Comparator offset, 30 samples, 0.12 V / 0.45 V common mode | within 15 mV | 6.2 / 9.0 mV | | | `comparator_offset` |
+
+All figures come from one CI run of `signoff run signoff/devwakereceiver.toml` (its value
+table), on the schematic. For sampled rows the worse end of mean plus or minus 3 sigma is given. The active
+current leaves out the sequencer's own clocked current, because the `current` bench drives the
+blocks from the d_cosim sequencer (see the design notes). The chain reads the detector level
+about a quarter low, because its time step is coarser than the detector bench's. The model,
+the sequencer's own bench and flow, and the layout are not built yet, so offset and drift are
+judged on the schematic only.
 
 The rows still open, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -53,7 +79,23 @@ The test command is `make check`.
 
 ## Bench run times
 
-Wall time of one run at typ on this machine, one ngspice thread a run. RUN_TIMES
+Wall time of one run at typ on this machine, one ngspice thread a run.
+
+| Bench | One run | Note |
+|---|---|---|
+| `chain` | 5.6 min | typ on a quiet machine; 6.4 to 6.5 min at each corner inside the full parallel run |
+| `offset` | 33 s a sample at most | 30 samples a corner |
+| `drift` | 39 s a sample at most | 10 samples at fast |
+| `detector` | 78 to 86 s | three copies of the match in one run |
+| `comparator_offset` | 39 s a sample at most | 30 samples at typ |
+| `comparator` | 25 to 32 s | |
+| `threshold` | 27 to 32 s | |
+| `current` | 18 s | |
+| `standby` | 5 s | |
+| `bias`, `amplifier`, `stability` | 3 s or less | |
+| `chain_long` | not timed | 16 bits, a make target outside CI |
+
+The whole `.ci/run` took 10.5 minutes on 8 cores.
 
 ## Documents
 

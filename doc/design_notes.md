@@ -26,7 +26,7 @@
 
 **StrongARM headroom at low common mode.** A single PMOS StrongARM (tail, pair, cross-coupled PMOS, cross-coupled NMOS) had a 7 to 12 mV offset sigma at a 0.12 V input common mode and typ, against 2.8 mV at 0.45 V. The pair's source sits only about 0.5 V above the gates, so the pair's drains cannot pass the thresholds of the two latch devices above them before the pair leaves saturation, and the latch decides with almost no preamplifier gain. The comparator is now a double tail: the PMOS pair charges its drains from `vss`, and they drive the NMOS input pair of a second, NMOS StrongARM, which they pass while the PMOS pair is still in saturation.
 
-**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast. Each input now also carries a copy of its pair device with source and drain on a node that moves opposite to the tail. The residual spike is under 100 mV, lasts a few nanoseconds and leaves no differential error that the next decision sees.
+**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast. Each input now also carries a copy of its pair device with source and drain on a node that moves opposite to the tail. With a 1 mV input the remaining spike is under 100 mV (155 mV at fast with one input at a rail). It lasts a few nanoseconds and leaves under 6 uV of differential error at the next decision.
 
 **Leakage while disabled.** With minimum-length logic the disabled cell took 15 nA at fast. Every PMOS that is off while disabled went to 0.2 um length, and the long pull-down of the cancel node got a stacked enable device, for 7 nA. A long NMOS leaks more than a short one in this kit, so the NMOS stay at minimum length.
 
