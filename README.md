@@ -47,6 +47,9 @@ about a quarter low, because its time step is coarser than the detector bench's.
 the sequencer's own bench and flow, and the layout are not built yet, so offset and drift are
 judged on the schematic only.
 
+`make chain-long CORNER=typ` (16 bits, 0101100111010010 from `valid`) decoded every bit, with
+`wakeup_us` 15.0; it has not been run at slow or fast.
+
 The rows still open, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -93,7 +96,7 @@ Wall time of one run at typ on this machine, one ngspice thread a run.
 | `current` | 18 s | |
 | `standby` | 5 s | |
 | `bias`, `amplifier`, `stability` | 3 s or less | |
-| `chain_long` | not timed | 16 bits, a make target outside CI |
+| `chain_long` | 22 min | typ, 16 bits, a make target outside CI |
 
 The whole `.ci/run` took 10.5 minutes on 8 cores.
 
