@@ -1,5 +1,7 @@
 wur bias currents into their loads, and power-down supply current
 
+.include $ROOT/ip/wur_fgamp.sp
+
 vdd vdd 0 {vdd}
 vdig vdg 0 {vdd}
 
@@ -32,16 +34,9 @@ xrt ibtx 0 0 rppd w=0.5u l=23.8u b=3
 xct ibtx 0 cap_cmim w=18.2u l=18.2u
 
 * AMPLIFIER PMOS DIODE
-* four 1u/4u diodes at vdd with the amplifier's own power-down pull-up
+* the amplifier's own bias subcircuit: four 1u/4u diodes at vdd and their power-down pull-up
 vma ibax ib_amp 0
-xpd1 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
-xpd2 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
-xpd3 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
-xpd4 ibax ibax vdd vdd sg13_lv_pmos w=1u l=4u
-xen2 en_amp bias_en vdg 0 sg13g2_inv_1
-xen3 en_ampb en_amp vdg 0 sg13g2_inv_1
-xpoff1 ibax en_ampb pbo vdd sg13_lv_pmos w=0.3u l=0.13u
-xpoff2 pbo en_ampb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xfgbias vdd 0 ibax bias_en 0 0 amp_en amp_r1 amp_r1b amp_r2 amp_r2b amp_enb wur_fgbias
 
 .option method=gear reltol=1e-4
 .tran 10n 35u

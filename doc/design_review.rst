@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, with no simulation.
 Each finding below was fixed in the plan, and every fix is built into the first transistor
 netlists. The last column names the bench or run that covers it, and says plainly where that
-run does not exist yet.
+run does not exist yet. The figures in the failing cases are the reviewers' hand calculations;
+no simulation produced them.
 
 Findings on the first plan
 --------------------------

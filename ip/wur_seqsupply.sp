@@ -8,14 +8,14 @@ xnen1 enb en stack vss sg13_lv_nmos w=0.3u l=0.13u
 xnen2 stack en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * HEADER
-* about 1.7 kohm at slow, held to tens of mV by the decoupling on the clock edges;
-* l=0.5u keeps the off current near 0.3 nA/um at fast
+* about 1.7 kohm at slow; the decoupling carries the clock-edge peaks, and l=0.5u keeps the
+* off current near 0.3 nA/um at fast
 xhead vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u
 xdecap vdd_seq vss cap_cmim w=30u l=30u      ; 1.35 pF
 
 * RESET DELAY
-* en_seq follows en up only after the rail has charged the RC (about 35 ns), and falls
-* within nanoseconds of en, because the NMOS discharges the capacitor directly.
+* en_seq follows en up only after the rail has charged the RC (50 ns time constant), and
+* falls within nanoseconds of en, because the NMOS discharges the capacitor directly.
 * In power-down the whole chain sits on the collapsed rail, so the sequencer's outputs,
 * rst1 and rst2 included, rest near 0 V until en_seq resets the flops at the next wake-up.
 xpdel charge enb vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=0.13u

@@ -82,11 +82,11 @@ The test command is `make check`.
 
 ## Bench run times
 
-Wall time of one run at typ on this machine, one ngspice thread a run.
+Wall time of one run on this machine, one ngspice thread a run, taken from the run folders of the CI run unless the note says otherwise.
 
 | Bench | One run | Note |
 |---|---|---|
-| `chain` | 5.6 min | typ on a quiet machine; 6.4 to 6.5 min at each corner inside the full parallel run |
+| `chain` | 5.6 min | a `signoff sim` run at typ of a copy of the deck that also printed the detector level; 6.4 to 6.5 min at each corner inside the full parallel CI run |
 | `offset` | 33 s a sample at most | 30 samples a corner |
 | `drift` | 39 s a sample at most | 10 samples at fast |
 | `detector` | 78 to 86 s | three copies of the match in one run |

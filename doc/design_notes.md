@@ -1,47 +1,53 @@
 # Design notes
 
+Every figure here is from a `signoff sim` run on the schematic, of the bench that its note names and at the corner it gives. A figure from before a fix was taken with that bench on the earlier circuit.
+
 ## Bias
 
-**Mirror error from drain voltage.** The first mirrors were 2u/8u NMOS in weak inversion. The reference diode sits at 0.35 V while `ib_amp` drives a node near 0.72 V, and the output gained 8% over that step even at 8 um length, so `ib_amp` and `ib_det` came out 5 to 8% high at typ. We moved the NMOS mirrors to 1u/30u, which run in moderate inversion with a diode voltage near 0.6 V at every corner. That matches the output drains and leaves under 1% of drain-voltage error. The PMOS mirrors keep 8 um lengths, where 0.6 V of drain step costs under 1%.
+**Mirror error from drain voltage.** The first mirrors were 2u/8u NMOS in weak inversion. The reference diode sits at 0.35 V while `ib_amp` drives a node near 0.72 V, and the output gained 8% over that step even at 8 um length, so `ib_amp` and `ib_det` came out 5 to 8% high at typ in the `bias` bench. We moved the NMOS mirrors to 1u/30u, which run in moderate inversion with a diode voltage near 0.6 V at every corner. That matches the output drains and leaves under 1% of drain-voltage error. The PMOS mirrors keep 8 um lengths, where 0.6 V of drain step costs under 1%.
 
-**Reference switch drop at slow.** An NMOS series switch on `iref` had only about 0.45 V of gate drive above the 0.6 V diode at slow, dropped 0.22 V, and pushed the bench's reference mirror out of saturation (2.5% low). It is now a pass gate whose PMOS carries the current.
+**Reference switch drop at slow.** An NMOS series switch on `iref` had only about 0.45 V of gate drive above the 0.6 V diode at slow, dropped 0.22 V, and pushed the bench's reference mirror out of saturation (2.5% low in `bias`). It is now a pass gate whose PMOS carries the current.
 
-**Pass-gate leakage.** A pass gate of 1u/1u devices leaked 12 nA into the open `iref` pin at fast, almost all in the NMOS. Short devices (0.3u/0.13u NMOS, 2u/0.3u PMOS) leak 1.4 nA.
+**Pass-gate leakage.** A pass gate of 1u/1u devices leaked 12 nA into the open `iref` pin at fast in `bias`, almost all in the NMOS. Short devices (0.3u/0.13u NMOS, 2u/0.3u PMOS) leak 1.4 nA.
 
 ## Detector
 
-**Follower leakage in power-down.** With both gates pulled to `vss` and the outputs clamped, the 8u/0.5u followers still passed 180 nA each at fast, because the low-threshold NMOS is far from off at zero gate-source voltage. A PMOS switch in each follower drain now opens in power-down. The detector takes 2.7 nA at fast.
+**Follower leakage in power-down.** With both gates pulled to `vss` and the outputs clamped, the 8u/0.5u followers still passed 180 nA each at fast, because the low-threshold NMOS is far from off at zero gate-source voltage. A PMOS switch in each follower drain now opens in power-down. The detector takes 2.7 nA of the `bias` bench's power-down current at fast.
 
-**Gate settling.** With 1 pF blocking capacitors the gates were still 11 mV below `vgb` 2 us after `bias_en` at typ, since the 1 uA of `ib_det` must charge both capacitors before the diode stack takes over. At 0.7 pF the error is 1.7 mV at typ and 8 mV at slow, for 2% of signal, and the difference between the outputs is under 3 uV at every corner.
+**Gate settling.** With 1 pF blocking capacitors the gates were still 11 mV below `vgb` 2 us after `bias_en` at typ in the `detector` bench, since the 1 uA of `ib_det` must charge both capacitors before the diode stack takes over. At 0.7 pF the error is 1.7 mV at typ and 8 mV at slow, for 2% of signal, and the difference between the outputs is under 3 uV at every corner.
 
 ## Amplifier
 
-**Floating gate off its switching point in AC benches.** The first `stability` and `amplifier` benches gave each floating gate a 1 Tohm resistor to its output. About 0.35 pA of junction leakage into the gate across 1 Tohm moved it 80 mV off the switching point and railed the output, so the loop gain was that of a saturated stage. A 1e9 H bench-only inductor from each output to its gate now sets the DC point exactly, and is above 1 Tohm from 1 kHz up, so the AC result sees no extra path.
+**Floating gate off its switching point in AC benches.** The first `stability` and `amplifier` benches gave each floating gate a 1 Tohm resistor to its output (typ). About 0.35 pA of junction leakage into the gate across 1 Tohm moved it 80 mV off the switching point and railed the output, so the loop gain was that of a saturated stage. A 1e9 H bench-only inductor from each output to its gate now sets the DC point exactly, and is above 1 Tohm from 1 kHz up, so the AC result sees no extra path.
 
-**Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but the off currents of their devices, and through the closed resets neither had the floating gates. The first such run stopped with a singular matrix at `fg2p`; once the outputs were clamped, any small change elsewhere (the comparator's input gates alone) still stopped the operating point. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down, and the threshold bench at slow runs.
+**Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but the off currents of their devices, and through the closed resets neither had the floating gates. The first `threshold` run at slow stopped with a singular matrix at `fg2p`; once the outputs were clamped, any small change elsewhere (the comparator's input gates alone) still stopped the operating point. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down, and the threshold bench at slow runs.
 
 ## Comparator
 
 **NMOS input pair.** The first comparator had an NMOS pair biased for a 0.55 V common mode. The stage-2 outputs of the amplifier sit at 0.16 V at fast and 0.35 V at slow, so the pair is now PMOS.
 
-**StrongARM headroom at low common mode.** A single PMOS StrongARM (tail, pair, cross-coupled PMOS, cross-coupled NMOS) had a 7 to 12 mV offset sigma at a 0.12 V input common mode and typ, against 2.8 mV at 0.45 V. The pair's source sits only about 0.5 V above the gates, so the pair's drains cannot pass the thresholds of the two latch devices above them before the pair leaves saturation, and the latch decides with almost no preamplifier gain. The comparator is now a double tail: the PMOS pair charges its drains from `vss`, and they drive the NMOS input pair of a second, NMOS StrongARM, which they pass while the PMOS pair is still in saturation.
+**StrongARM headroom at low common mode.** A single PMOS StrongARM (tail, pair, cross-coupled PMOS, cross-coupled NMOS) had a 7 to 12 mV offset sigma at a 0.12 V input common mode and typ, against 2.8 mV at 0.45 V, in 10-sample runs of `comparator_offset`. The pair's source sits only about 0.5 V above the gates, so the pair's drains cannot pass the thresholds of the two latch devices above them before the pair leaves saturation, and the latch decides with almost no preamplifier gain. The comparator is now a double tail: the PMOS pair charges its drains from `vss`, and they drive the NMOS input pair of a second, NMOS StrongARM, which they pass while the PMOS pair is still in saturation.
 
-**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast. Each input now also carries a copy of its pair device with source and drain on a node that moves opposite to the tail. With a 1 mV input the remaining spike is under 100 mV (155 mV at fast with one input at a rail). It lasts a few nanoseconds and leaves under 6 uV of differential error at the next decision.
+**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast in the `comparator` bench. Each input now also carries a copy of its pair device with source and drain on a node that moves opposite to the tail. With a 1 mV input the remaining spike is under 100 mV (155 mV at fast with one input at a rail). It lasts a few nanoseconds and leaves under 6 uV of differential error at the next decision.
 
-**Leakage while disabled.** With minimum-length logic the disabled cell took 15 nA at fast. Every PMOS that is off while disabled went to 0.2 um length, and the long pull-down of the cancel node got a stacked enable device, for 7 nA. A long NMOS leaks more than a short one in this kit, so the NMOS stay at minimum length.
+**Leakage while disabled.** With minimum-length logic the disabled cell took 15 nA at fast (`comparator`, `idle_na`). Every PMOS that is off while disabled went to 0.2 um length, and the long pull-down of the cancel node got a stacked enable device, for 7 nA. A long NMOS leaks more than a short one in this kit, so the NMOS stay at minimum length.
 
 ## Sequencer
 
-**Library leakage in power-down.** The synthesised sequencer leaked 321 nA at fast (ff, 1.32 V, 85 C) against its 50 nA share of the power-down limit, because each of its ten `sg13g2_dfrbpq_1` leaks about 20 nA there. The kit has no low-leakage flip-flop and the sequence needs ten. We moved the sequencer onto its own rail behind a PMOS header (`wur_seqsupply`, w=4u l=0.5u) that `en` turns off through an always-on inverter. The rail collapses to a few millivolts in power-down and the switch with the sequencer takes 1.4 nA at fast. The always-on pull-down is a stack of two minimum-length NMOS, because in this kit the longer NMOS leaks more at fast.
+**Library leakage in power-down.** The synthesised sequencer leaked 321 nA at fast (ff, 1.32 V, 85 C) in `sequencer_leak` against its 50 nA share of the power-down limit, because each of its ten `sg13g2_dfrbpq_1` leaks about 20 nA there. The kit has no low-leakage flip-flop and the sequence needs ten. We moved the sequencer onto its own rail behind a PMOS header (`wur_seqsupply`, w=4u l=0.5u) that `en` turns off through an always-on inverter. The rail collapses to a few millivolts in power-down, and the switch with the sequencer takes 1.4 nA at fast in `sequencer_leak`; the whole macro takes 34.5 nA in `standby`. The always-on pull-down is a stack of two minimum-length NMOS, because in this kit the longer NMOS leaks more at fast.
 
-**Reset of the switched sequencer.** With its rail collapsed the sequencer cannot hold its outputs, so `rst1` and `rst2` rest near 0 V in power-down and the reset switches are open. Every analog block is off with its digital inputs at 0 V, so this costs nothing. At wake-up the sequencer's reset (`en_seq`) comes from a 100 kohm by 0.5 pF delay on the switched rail, which rises about 40 ns after the rail and long before the first clock edge, and the flip-flops then close both resets.
+**Reset of the switched sequencer.** With its rail collapsed the sequencer cannot hold its outputs, so `rst1` and `rst2` rest near 0 V in power-down and the reset switches are open. Every analog block is off with its digital inputs at 0 V, so this costs nothing. At wake-up the sequencer's reset (`en_seq`) comes from a 100 kohm by 0.5 pF delay on the switched rail, a 50 ns time constant against the 1 us to the first clock edge, and the flip-flops then close both resets. This wake-up is not simulated yet (next note).
 
-**ngspice stops on the switched rail.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or even behind a plain 1 kohm), the wake-up transient stops with 'timestep too small' at the first edge after the reset releases, at every corner. Tolerances, integration method, solver, gmin and shunt options did not help. The `sequencer_wake` bench is kept as it is and listed as open, and the `current` bench keeps the kit-cell sequencer on the ideal supply.
+**ngspice stops with the kit-cell sequencer awake.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or even behind a plain 1 kohm), the `sequencer_wake` transient stops with 'timestep too small' at the first edge after the reset releases, at every corner. The `current` bench stopped the same way at its first reset edge (typ), with the kit-cell sequencer on the ideal supply, both when it drove the blocks and when it ran beside them on its own source. Tolerances, integration method, solver, gmin and shunt options did not help. The `sequencer_wake` bench is kept as it is and listed as open, and the `current` bench drives the blocks from the d_cosim sequencer, so its figure leaves out the sequencer's clocked current.
 
 ## Benches
 
-**Carrier step.** The default step gave about 7 points a carrier cycle and read the match 33% low. With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
+**Carrier step.** In the `detector` bench the default step gave about 7 points a carrier cycle and read the match 33% low (typ). With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
 
-**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, which gave about 55 points a carrier cycle and a chain run of over 10 minutes. The chain decks set `xtrtol` to 30, which brings a run at typ to about 5.5 minutes. The detector level in the chain then reads 7.4 mV against 10.1 mV in the detector bench at typ, so the chain decodes with about a quarter less signal than the circuit gives. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
+**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, which gave about 55 points a carrier cycle, and the first `chain` run at typ did not finish within its 12 minutes. The chain decks set `xtrtol` to 30, which brings a run at typ to about 5.5 minutes. A copy of the `chain` deck that also printed the detector level read 7.4 mV against 10.1 mV in the `detector` bench at typ, so the chain decodes with about a quarter less signal than the circuit gives. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
 
-**Control variable named like a node.** In the test of the trip search, the stand-in comparator's output node was named `decided`, like the search's own variable, and the search then read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. The node was renamed, and no bench names a node like a variable of the search.
+**Control variable named like a node.** In the trip search's own test (`tests/test_trip_search.py`), the stand-in comparator's output node was named `decided`, like the search's own variable, and the search then read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. The node was renamed, and no bench names a node like a variable of the search.
+
+**Spaces inside a measured expression.** `meas tran ... find v(xamp.fg1p, xamp.fg1n)` failed in the first `threshold` run with 'bad syntax', because meas splits its line at spaces, so the settling rows printed nothing. The benches now form the difference as a vector with `let` and measure that vector.
+
+**Control blocks in included files.** Run by plain ngspice, a `.control` block in an `.include`d file ran before the circuit was loaded, so the trip search's test had no circuit to run. signoff inlines `$ROOT` includes, so the benches were not affected; the tests inline the shared control files the same way before they run ngspice.
