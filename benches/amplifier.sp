@@ -19,7 +19,7 @@ rsp inp det_p 35k
 rsn inn det_n 35k
 
 * AMPLIFIER AND ITS LOAD
-xamp vdd 0 det_p det_n ib_amp ib_trim on 0 0 0 0 0 0 amp_p amp_n wur_fgamp
+xamp vdd 0 det_p det_n ib_amp ib_trim on on on 0 0 0 0 amp_p amp_n wur_fgamp
 xcmp vdd 0 amp_p amp_n clk 0 dout wur_comparator
 
 * DC PATHS

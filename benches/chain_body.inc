@@ -5,8 +5,8 @@ rsrc rf_emf rf_src 50
 xmatch rf_src rf_in wur_lmatch
 
 * RECEIVER
-xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1 rst2 trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
-xrx vdd 0 rf_in iref bias_en rst1 rst2 trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
+xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
 .control

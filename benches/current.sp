@@ -11,8 +11,8 @@ wur active supply current, awake without carrier
 * figure. With the kit-cell sequencer in this deck, driving the blocks or beside them on its own
 * supply, ngspice stops with 'timestep too small' at its first reset edge.
 rrf rf_in 0 50
-xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1 rst2 trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
-xrx vdd 0 rf_in iref bias_en rst1 rst2 trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
+xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
 .control

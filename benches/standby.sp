@@ -11,8 +11,8 @@ wur power-down current: analog blocks and the synthesised sequencer in reset
 * switched rail, collapsed in power-down
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1 rst2 trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
-xrx vdd 0 rf_in iref bias_en rst1 rst2 trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
 .control

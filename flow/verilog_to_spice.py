@@ -4,7 +4,7 @@ import sys
 
 SUBCKT = "wur_sequencer_cells"
 PORTS = ["vdd", "vss", "clk", "en", "code0", "code1", "code2", "code3",
-         "bias_en", "rst1", "rst2", "trim0", "trim1", "trim2", "trim3",
+         "bias_en", "rst1_n", "rst2_n", "trim0", "trim1", "trim2", "trim3",
          "comp_en", "valid"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 

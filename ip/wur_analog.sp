@@ -1,9 +1,9 @@
-.subckt wur_analog vdd vss rf_in iref bias_en rst1 rst2 trim0 trim1 trim2 trim3 clk comp_en dout
+.subckt wur_analog vdd vss rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout
 
 * BLOCKS
 xbias vdd vss iref bias_en ib_det ib_trim ib_amp wur_bias
 xdet vdd vss rf_in ib_det bias_en det_p det_n wur_detector
-xamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1 rst2 trim0 trim1 trim2 trim3 amp_p amp_n wur_fgamp
+xamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 amp_p amp_n wur_fgamp
 xcmp vdd vss amp_p amp_n clk comp_en dout wur_comparator
 
 * WIRE ESTIMATES

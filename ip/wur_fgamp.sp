@@ -1,7 +1,7 @@
-.subckt wur_fgamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1 rst2 trim0 trim1 trim2 trim3 amp_p amp_n
+.subckt wur_fgamp vdd vss det_p det_n ib_amp ib_trim bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 amp_p amp_n
 
 * BIAS AND CONTROL
-xbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b enb wur_fgbias
+xbias vdd vss ib_amp bias_en rst1_n rst2_n en r1 r1b r2 r2b enb wur_fgbias
 
 * STAGES
 * the feedback plates (fbp, fbn) close on the outputs here; the stability bench breaks them
@@ -29,13 +29,15 @@ x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb wur_fgstage
 .ends wur_fgstage2
 
 * control inverters and the local PMOS diode fed by ib_amp
-.subckt wur_fgbias vdd vss ib_amp bias_en rst1 rst2 en r1 r1b r2 r2b enb
+* The resets arrive active low, so they rest at 0 V while the sequencer is unpowered or reset
+* and the switches are then closed.
+.subckt wur_fgbias vdd vss ib_amp bias_en rst1_n rst2_n en r1 r1b r2 r2b enb
 xib enb bias_en vdd vss wur_fg_inv
 xie en enb vdd vss wur_fg_inv
-xir1 r1b rst1 vdd vss wur_fg_inv
-xjr1 r1 r1b vdd vss wur_fg_inv
-xir2 r2b rst2 vdd vss wur_fg_inv
-xjr2 r2 r2b vdd vss wur_fg_inv
+xir1 r1 rst1_n vdd vss wur_fg_inv
+xjr1 r1b r1 vdd vss wur_fg_inv
+xir2 r2 rst2_n vdd vss wur_fg_inv
+xjr2 r2b r2 vdd vss wur_fg_inv
 
 * LOCAL BIAS
 * ib_amp pulls 1 uA out of the diode, 0.25 uA a unit of 1u/4u

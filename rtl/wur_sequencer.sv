@@ -11,8 +11,8 @@ module wur_sequencer #(
     input  logic       en,
     input  logic [3:0] code,
     output logic       bias_en,
-    output logic       rst1,
-    output logic       rst2,
+    output logic       rst1_n,               // active low, so 0 V while unpowered
+    output logic       rst2_n,
     output logic [3:0] trim,
     output logic       comp_en,
     output logic       valid
@@ -60,13 +60,13 @@ module wur_sequencer #(
     // count holds N - 3 just before the Nth edge.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            rst1      <= 1'b1;
-            rst2      <= 1'b1;
+            rst1_n    <= 1'b0;
+            rst2_n    <= 1'b0;
             trim_step <= 1'b0;
             valid     <= 1'b0;
         end else begin
-            rst1      <= count < 4'(RST1_CYCLE - 3);
-            rst2      <= count < 4'(RST2_CYCLE - 3);
+            rst1_n    <= count >= 4'(RST1_CYCLE - 3);
+            rst2_n    <= count >= 4'(RST2_CYCLE - 3);
             trim_step <= count >= 4'(TRIM_CYCLE - 3);
             valid     <= count >= 4'(VALID_CYCLE - 3);
         end

@@ -13,8 +13,6 @@ module wur_sequencer_cosim (
     output logic       valid
 );
 
-    logic rst1;
-    logic rst2;
     logic started = 1'b0;
 
     // d_cosim sets the inputs before any process waits on them, so an en that
@@ -28,17 +26,11 @@ module wur_sequencer_cosim (
         .en      (started ? en : 1'bx),
         .code    (code),
         .bias_en (bias_en),
-        .rst1    (rst1),
-        .rst2    (rst2),
+        .rst1_n  (rst1_n),
+        .rst2_n  (rst2_n),
         .trim    (trim),
         .comp_en (comp_en),
         .valid   (valid)
     );
-
-    // d_cosim drives every output low until the first event, so the resets
-    // leave here inverted and are inverted back in the deck. Every output then
-    // sits at its reset level from the operating point on.
-    assign rst1_n = ~rst1;
-    assign rst2_n = ~rst2;
 
 endmodule
