@@ -39,8 +39,20 @@ let g3 = gain_db - 3
 meas ac bw when g=g3 fall=1
 let gain = 10^(gain_db/20)
 let bw_khz = bw/1000
+
+* INVERTER GAIN
+* output over floating gate of each stage at 10 kHz, where the feedback leaves the ratio alone
+let inv1 = mag(v(xamp.out1p) - v(xamp.out1n))/mag(v(xamp.fg1p) - v(xamp.fg1n))
+let inv2 = mag(v(amp_p) - v(amp_n))/mag(v(xamp.fg2p) - v(xamp.fg2n))
+let stage1 = mag(v(xamp.out1p) - v(xamp.out1n))/mag(v(det_p) - v(det_n))
+meas ac inv1_gain find inv1 at=10k
+meas ac inv2_gain find inv2 at=10k
+meas ac stage1_gain find stage1 at=125k
 echo "gain = $&gain"
 echo "bw_khz = $&bw_khz"
+echo "inv1_gain = $&inv1_gain"
+echo "inv2_gain = $&inv2_gain"
+echo "stage1_gain = $&stage1_gain"
 .endc
 
 .end

@@ -4,30 +4,31 @@ wur residual offset after auto-zero, input-referred with the comparator, code 0
 .option method=gear reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/ip/wur_analog.sp
 
-* COMPARATOR
-vcmp_clk cmp_clk clk 0
-vcmp_en cmp_en comp_en 0
+xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 
 .include $ROOT/benches/split_receiver.inc
 
 .control
 set xtrtol=7
-save vdd dout valid det_p det_n xamp.fg1p xamp.fg1n
+save vdd dout valid xana.det_p xana.det_n xana.xamp.fg1p xana.xamp.fg1n
 let search_first = 17u
 let search_stop = 27u
+let search_start = 0
 .endc
 .include $ROOT/benches/trip_search.inc
 .control
 * RAW OFFSET
 * stage-1 switching points stored at the fall of rst1, less the detector's own offset
-let fg1_diff = v(xamp.fg1p) - v(xamp.fg1n)
-let det_diff_wave = v(det_p) - v(det_n)
+let fg1_diff = v(xana.xamp.fg1p) - v(xana.xamp.fg1n)
+let det_diff_wave = v(xana.det_p) - v(xana.det_n)
 meas tran fg_diff find fg1_diff at=11.9u
 meas tran det_diff find det_diff_wave at=11.9u
 meas tran valid_at_search find v(valid) at=17u
 let raw_mv = 1e3*(fg_diff - det_diff)
 let residual_mv = 1e3*trip
+echo "input_scale = $&input_scale"
 if valid_at_search gt 0.5
   echo "residual_mv = $&residual_mv"
   echo "raw_mv = $&raw_mv"

@@ -1,21 +1,27 @@
-* RECEIVER
-* the blocks of wur_analog with test inputs in series with det_p; the detector is on transistors
-* and wakes from power-down, so its own mismatch and settling enter the figures
-xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+* SEQUENCER
+* the d_cosim view behind the supply switch, with its reset from en_seq, as in the chain
+xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+
+* ANTENNA
 rrf rf_in 0 50
-xbias vdd 0 iref bias_en ib_det ib_trim ib_amp wur_bias
-xdet vdd 0 rf_in ib_det bias_en det_p det_n wur_detector
-xamp vdd 0 amp_in det_n ib_amp ib_trim bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 amp_p amp_n wur_fgamp
-xcmp vdd 0 amp_p amp_n cmp_clk cmp_en dout wur_comparator
 cload dout 0 5f
 
-* TEST INPUTS
-* vtrip is moved by the trip search and vstep is a fixed step; 10 ns of smoothing gives both real edges
+* TEST INPUT
+* Charge enters each first floating gate through a bench-only plate of about 1/100 of Cin, so
+* the detector drives the amplifier directly. vtrip (moved by the trip search) and vstep (a
+* fixed step) drive the signal side's plate, and the replica side's plate rests at 0 V behind an
+* equal network. 1 kohm into 10 pF gives both plates 10 ns edges.
 vtrip trip_set 0 dc 0
-rtrip trip_set trip_rc 1k
-ctrip trip_rc 0 10p
-vstep step_set 0 pwl(0 0 {tstep} 0 {tstep+10n} {vstep})
-rstep step_set step_rc 1k
-cstep step_rc 0 10p
-etrip trip_in det_p trip_rc 0 1
-estep amp_in trip_in step_rc 0 1
+vstep step_set trip_set pwl(0 0 {tstep} 0 {tstep+10n} {vstep})
+rinj_p step_set inj_p 1k
+cinj_p inj_p 0 10p
+rinj_n 0 inj_n 1k
+cinj_n inj_n 0 10p
+xinj_p xana.xamp.fg1p inj_p cap_cmim w=3.65u l=3.65u
+xinj_n xana.xamp.fg1n inj_n cap_cmim w=3.65u l=3.65u
+
+* CIN REFERENCE
+* unconnected, drawn as Cin is in wur_fgstage1 (36.47 um square), read for the plate ratio
+xcin_ref cin_ref 0 cap_cmim w=36.47u l=36.47u
+rcin_ref cin_ref 0 1k

@@ -1,6 +1,7 @@
 wur stability of each floating-gate stage in hold
 
 .include $ROOT/ip/wur_fgamp.sp
+.include $ROOT/ip/wur_trim.sp
 
 vdd vdd 0 {vdd}
 ven on 0 {vdd}

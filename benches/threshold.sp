@@ -4,18 +4,19 @@ wur threshold step at code 8, its sign, and the reset loops' settling
 .option method=gear reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/ip/wur_analog.sp
 
-* COMPARATOR
-vcmp_clk cmp_clk clk 0
-vcmp_en cmp_en comp_en 0
+xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 
 .include $ROOT/benches/split_receiver.inc
 
 .control
 set xtrtol=7
-save vdd dout valid xamp.fg1p xamp.fg1n xamp.fg2p xamp.fg2n
+save vdd dout valid xana.xamp.fg1p xana.xamp.fg1n xana.xamp.fg2p xana.xamp.fg2n
++ xana.xamp.out1p xana.xamp.out1n xana.amp_p xana.amp_n
 let search_first = 17u
 let search_stop = 32u
+let search_start = 1.6m
 * two decisions at +1.4 mV and two at +1.8 mV follow the search
 stop when time = 27.25u
 stop when time = 29.25u
@@ -23,19 +24,21 @@ stop when time = 29.25u
 .include $ROOT/benches/trip_search.inc
 .control
 let step_mv = 1e3*trip
-alter vtrip dc = 1.4m
+let plate = 1.4m*input_scale
+alter vtrip dc = $&plate
 resume
 let last = length(v(dout)) - 1
 let dout_14 = v(dout)[last] gt v(vdd)[last]/2
-alter vtrip dc = 1.8m
+let plate = 1.8m*input_scale
+alter vtrip dc = $&plate
 resume
 let last = length(v(dout)) - 1
 let dout_18 = v(dout)[last] gt v(vdd)[last]/2
 
 * RESET SETTLING
 * change of each stored switching-point difference over the last 0.4 us before its release
-let fg1_diff = v(xamp.fg1p) - v(xamp.fg1n)
-let fg2_diff = v(xamp.fg2p) - v(xamp.fg2n)
+let fg1_diff = v(xana.xamp.fg1p) - v(xana.xamp.fg1n)
+let fg2_diff = v(xana.xamp.fg2p) - v(xana.xamp.fg2n)
 meas tran s1a find fg1_diff at=11.5u
 meas tran s1b find fg1_diff at=11.9u
 meas tran s2a find fg2_diff at=12.5u
@@ -43,6 +46,26 @@ meas tran s2b find fg2_diff at=12.9u
 meas tran valid_at_search find v(valid) at=17u
 let settle1_uv = 1e6*abs(s1b - s1a)
 let settle2_uv = 1e6*abs(s2b - s2a)
+
+* TRIM STEP
+* peak of each stage's differential output after the trim step at 14 us, over its settled value
+let out1_diff = v(xana.xamp.out1p) - v(xana.xamp.out1n)
+let out2_diff = v(xana.amp_p) - v(xana.amp_n)
+meas tran out1_before avg out1_diff from=13.5u to=13.95u
+meas tran out1_settled avg out1_diff from=15.5u to=15.95u
+meas tran out1_max max out1_diff from=14u to=15.95u
+meas tran out1_min min out1_diff from=14u to=15.95u
+meas tran out2_before avg out2_diff from=13.5u to=13.95u
+meas tran out2_settled avg out2_diff from=15.5u to=15.95u
+meas tran out2_max max out2_diff from=14u to=15.95u
+meas tran out2_min min out2_diff from=14u to=15.95u
+let step1 = out1_settled - out1_before
+let step2 = out2_settled - out2_before
+let beyond1 = step1 gt 0 ? out1_max - out1_settled : out1_settled - out1_min
+let beyond2 = step2 gt 0 ? out2_max - out2_settled : out2_settled - out2_min
+let overshoot1_pct = 100*beyond1/abs(step1)
+let overshoot2_pct = 100*beyond2/abs(step2)
+
 if valid_at_search gt 0.5
   echo "step_mv = $&step_mv"
   echo "dout_14 = $&dout_14"
@@ -50,6 +73,12 @@ if valid_at_search gt 0.5
 end
 echo "settle1_uv = $&settle1_uv"
 echo "settle2_uv = $&settle2_uv"
+let trim_step1_mv = 1e3*step1
+let trim_step2_mv = 1e3*step2
+echo "trim_step1_mv = $&trim_step1_mv"
+echo "trim_step2_mv = $&trim_step2_mv"
+echo "overshoot1_pct = $&overshoot1_pct"
+echo "overshoot2_pct = $&overshoot2_pct"
 .endc
 
 .end

@@ -1,13 +1,20 @@
 .control
 * TRIP SEARCH
-* One decision a clock edge from search_first on; after each, the test input vtrip moves by a
-* step that shrinks by 0.55 a decision. Radix 0.55 leaves each decision 0.22 steps of redundancy,
+* One decision a clock edge from search_first on; after each, the test input moves by a step
+* that shrinks by 0.55 a decision. Radix 0.55 leaves each decision 0.22 steps of redundancy,
 * enough for the 8% of the previous step that the amplifier has not settled 0.75 us after a move.
+* trip is input-referred and vtrip drives the bench plate on fg1p, input_scale plate volts to
+* the input volt.
 let search_decisions = 10
 let search_step = 0.8m
 let search_radix = 0.55
 let search_read = 0.25u
-let trip = 0
+let trip = search_start
+
+* The steps add up to 1.77 mV, so the search covers search_start plus or minus that much. The
+* plate is set to search_start 1 us before the first decision, once the ratio can be read.
+let at = search_first - 1u
+stop when time = $&at
 let k = 0
 while k lt search_decisions
   let at = search_first + k*1u + search_read
@@ -15,6 +22,14 @@ while k lt search_decisions
   let k = k + 1
 end
 tran 10n $&search_stop
+
+* INJECTION RATIO
+* Cin over the bench plate, both as the kit's models give them at this corner. Instance values
+* exist only once an analysis has set the circuit up, so the ratio is read at the first stop.
+let input_scale = @c.xcin_ref.c1[capacitance]/@c.xinj_p.c1[capacitance]
+let plate = trip*input_scale
+alter vtrip dc = $&plate
+resume
 let k = 0
 while k lt search_decisions
   let last = length(v(dout)) - 1
@@ -26,7 +41,8 @@ while k lt search_decisions
     let trip = trip + search_step
   end
   let search_step = search_step*search_radix
-  alter vtrip dc = $&trip
+  let plate = trip*input_scale
+  alter vtrip dc = $&plate
   resume
   let k = k + 1
 end

@@ -8,13 +8,17 @@ xi1 enb bias_en vdd vss wur_det_inv
 * followers at 1 uA with their sources at the sink diode voltage; the stack is low impedance and
 * needs no capacitor, so vgb settles with the gates
 xma ib_det ib_det vbn vss sg13_lv_nmos w=8u l=0.5u
-xmb vbn vbn vss vss sg13_lv_nmos w=4u l=2u
-xrbs ib_det gs vss rppd w=0.5u l=29u b=7          ; 120 kohm, 110 kohm at bcs
-xrbr ib_det gr vss rppd w=0.5u l=29u b=7
+xmb vbn vbn vss vss sg13_lv_nmos w=1u l=4u
+
+* Each resistor's corner with 0.7 pF lies far above the band, so its whole 4kTR reaches the
+* amplifier; 20 kohm leaves about 19 nV/rtHz on each gate. The carrier sees it as a shunt on
+* rf_in, which costs about a sixth of the tuned level.
+xrbs ib_det gs vss rppd w=0.5u l=19u b=1          ; 20 kohm, 18 kohm at bcs
+xrbr ib_det gr vss rppd w=0.5u l=19u b=1
 
 * COUPLING
-* 0.7 pF keeps 96% of the carrier on the 26 fF gate, and with 120 kohm gives 84 ns; the gates
-* are within 1.3 mV of vgb 2 us after bias_en at typ (1 pF: 11 mV)
+* 0.7 pF keeps 96% of the carrier on the 26 fF gate; the gates settle within a few us of
+* bias_en, set by ib_det charging both plates (1 pF left 11 mV at 2 us at typ)
 xcbs gs rf_in cap_cmim w=21.6u l=21.6u            ; bottom plate on the driven pad node
 xcbr gr vss cap_cmim w=21.6u l=21.6u
 
@@ -22,8 +26,8 @@ xcbr gr vss cap_cmim w=21.6u l=21.6u
 * W/L of 16 keeps them in weak inversion at 1 uA, where the source rises with the carrier's square
 xfs dps gs det_p vss sg13_lv_nmos w=8u l=0.5u
 xfr dpr gr det_n vss sg13_lv_nmos w=8u l=0.5u
-xks det_p vbn vss vss sg13_lv_nmos w=4u l=2u
-xkr det_n vbn vss vss sg13_lv_nmos w=4u l=2u
+xks det_p vbn vss vss sg13_lv_nmos w=1u l=4u     ; strong inversion, for less noise current than the follower's
+xkr det_n vbn vss vss sg13_lv_nmos w=1u l=4u
 
 * POWER-DOWN
 * drain switches open the followers: at fast, 8u/0.5u leaks 180 nA at zero gate-source voltage

@@ -14,18 +14,19 @@ xtrim vdd vss fg1p fg1n ib_trim trim0 trim1 trim2 trim3 wur_trim
 
 .ends wur_fgamp
 
-* stage 1: 0.75 uA an inverter, Cin/Cf = 2 pF / 0.145 pF, sized with the inverter gain for a total near 100
+* stage 1: 2 uA an inverter, Cin/Cf = 2 pF / 0.145 pF, sized with the inverter gain for a total near 100;
+* the current is set by noise, since stage 1 gives most of the band noise and the noise frozen at rst2
 .subckt wur_fgstage1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb
 x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb wur_fgstage
-+ wtop=6u wbot=2u wp=4.2u wn=1.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u
++ wtop=16u wbot=5.4u wp=11.2u wn=3.2u wtopr=1u wbotr=0.4u wpr=1.4u wnr=0.4u
 + cin=36.47u cf=9.7u csw=0.5u
 .ends wur_fgstage1
 
-* stage 2: 0.25 uA an inverter, Cin/Cf = 0.5 pF / 41 fF
+* stage 2: 0.5 uA an inverter, Cin/Cf = 1 pF / 80 fF; the larger Cin2 lowers its kT/C
 .subckt wur_fgstage2 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb
 x1 vdd vss inp inn fgp fgn fbp fbn outp outn pb en enb rst rstb wur_fgstage
-+ wtop=2u wbot=1u wp=2u wn=0.5u wtopr=1u wbotr=0.5u wpr=2u wnr=0.5u
-+ cin=18.2u cf=5.1u csw=0.3u
++ wtop=4u wbot=2u wp=4u wn=1u wtopr=1u wbotr=0.5u wpr=2u wnr=0.5u
++ cin=26u cf=7.25u csw=0.3u
 .ends wur_fgstage2
 
 * control inverters and the local PMOS diode fed by ib_amp
@@ -61,18 +62,18 @@ xtop st pb vdd vdd sg13_lv_pmos w={wtop} l=4u
 xbot sb en vss vss sg13_lv_nmos w={wbot} l=0.5u
 
 * INVERTERS
-* l=1u keeps the inverter gain near 80 in weak inversion
-xpp outp fgp st vdd sg13_lv_pmos w={wp} l=1u
-xnp outp fgp sb vss sg13_lv_nmos w={wn} l=1u
-xpn outn fgn st vdd sg13_lv_pmos w={wp} l=1u
-xnn outn fgn sb vss sg13_lv_nmos w={wn} l=1u
+* l=2u gives an inverter gain of 45 to 60 over the corners (l=1u gave 37 at fast and 85 C)
+xpp outp fgp st vdd sg13_lv_pmos w={wp} l=2u
+xnp outp fgp sb vss sg13_lv_nmos w={wn} l=2u
+xpn outn fgn st vdd sg13_lv_pmos w={wp} l=2u
+xnn outn fgn sb vss sg13_lv_nmos w={wn} l=2u
 
 * CLAMP LEVEL
 * self-biased replica at the inverters' current density gives the reset level for the T-switch middles
 xtopr str pb vdd vdd sg13_lv_pmos w={wtopr} l=4u
 xbotr sbr en vss vss sg13_lv_nmos w={wbotr} l=0.5u
-xppr vcl vcl str vdd sg13_lv_pmos w={wpr} l=1u
-xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=1u
+xppr vcl vcl str vdd sg13_lv_pmos w={wpr} l=2u
+xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=2u
 
 * COUPLING CAPACITORS
 * floating gates on the top plates
@@ -100,12 +101,6 @@ xoffn outn enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffb sb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffbr sbr enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffcl vcl enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* WIRE ESTIMATES
-cwfgp fgp vss 5f      ; estimated wiring on each floating gate
-cwfgn fgn vss 5f
-cwop outp vss 10f     ; estimated wiring on each output
-cwon outn vss 10f
 
 .ends wur_fgstage
 

@@ -30,38 +30,39 @@ xss2 ps2 vss vdd ib_trim vss wur_trim_switch
 xss3 ps3 vss vdd ib_trim vss wur_trim_switch
 
 * UNIT CAPACITORS
-* 8 fF units (2.26 um square), one instance each so that every unit draws its own mismatch
-xcr0a fg_ref pr0 cap_cmim w=2.26u l=2.26u
-xcr1a fg_ref pr1 cap_cmim w=2.26u l=2.26u
-xcr1b fg_ref pr1 cap_cmim w=2.26u l=2.26u
-xcr2a fg_ref pr2 cap_cmim w=2.26u l=2.26u
-xcr2b fg_ref pr2 cap_cmim w=2.26u l=2.26u
-xcr2c fg_ref pr2 cap_cmim w=2.26u l=2.26u
-xcr2d fg_ref pr2 cap_cmim w=2.26u l=2.26u
-xcr3a fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3b fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3c fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3d fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3e fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3f fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3g fg_ref pr3 cap_cmim w=2.26u l=2.26u
-xcr3h fg_ref pr3 cap_cmim w=2.26u l=2.26u
+* 7.6 fF units (2.2 um square), one instance each so that every unit draws its own mismatch;
+* drawn 6% under 8 fF because the array wiring adds about 6% onto each gate
+xcr0a fg_ref pr0 cap_cmim w=2.2u l=2.2u
+xcr1a fg_ref pr1 cap_cmim w=2.2u l=2.2u
+xcr1b fg_ref pr1 cap_cmim w=2.2u l=2.2u
+xcr2a fg_ref pr2 cap_cmim w=2.2u l=2.2u
+xcr2b fg_ref pr2 cap_cmim w=2.2u l=2.2u
+xcr2c fg_ref pr2 cap_cmim w=2.2u l=2.2u
+xcr2d fg_ref pr2 cap_cmim w=2.2u l=2.2u
+xcr3a fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3b fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3c fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3d fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3e fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3f fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3g fg_ref pr3 cap_cmim w=2.2u l=2.2u
+xcr3h fg_ref pr3 cap_cmim w=2.2u l=2.2u
 
-xcs0a fg_sig ps0 cap_cmim w=2.26u l=2.26u
-xcs1a fg_sig ps1 cap_cmim w=2.26u l=2.26u
-xcs1b fg_sig ps1 cap_cmim w=2.26u l=2.26u
-xcs2a fg_sig ps2 cap_cmim w=2.26u l=2.26u
-xcs2b fg_sig ps2 cap_cmim w=2.26u l=2.26u
-xcs2c fg_sig ps2 cap_cmim w=2.26u l=2.26u
-xcs2d fg_sig ps2 cap_cmim w=2.26u l=2.26u
-xcs3a fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3b fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3c fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3d fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3e fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3f fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3g fg_sig ps3 cap_cmim w=2.26u l=2.26u
-xcs3h fg_sig ps3 cap_cmim w=2.26u l=2.26u
+xcs0a fg_sig ps0 cap_cmim w=2.2u l=2.2u
+xcs1a fg_sig ps1 cap_cmim w=2.2u l=2.2u
+xcs1b fg_sig ps1 cap_cmim w=2.2u l=2.2u
+xcs2a fg_sig ps2 cap_cmim w=2.2u l=2.2u
+xcs2b fg_sig ps2 cap_cmim w=2.2u l=2.2u
+xcs2c fg_sig ps2 cap_cmim w=2.2u l=2.2u
+xcs2d fg_sig ps2 cap_cmim w=2.2u l=2.2u
+xcs3a fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3b fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3c fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3d fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3e fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3f fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3g fg_sig ps3 cap_cmim w=2.2u l=2.2u
+xcs3h fg_sig ps3 cap_cmim w=2.2u l=2.2u
 
 .ends wur_trim
 

@@ -9,16 +9,16 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev PCells
 
 # DEVICE SIZES (um), as in the schematic
 STAGE = {
-    1: dict(wtop=6, wbot=2, wp=4.2, wn=1.2, wtopr=1, wbotr=0.4, wpr=1.4, wnr=0.4, cin=36.47, cf=9.7, csw=0.5),
-    2: dict(wtop=2, wbot=1, wp=2, wn=0.5, wtopr=1, wbotr=0.5, wpr=2, wnr=0.5, cin=18.2, cf=5.1, csw=0.3),
+    1: dict(wtop=16, wbot=5.4, wp=11.2, wn=3.2, wtopr=1, wbotr=0.4, wpr=1.4, wnr=0.4, cin=36.47, cf=9.7, csw=0.5),
+    2: dict(wtop=4, wbot=2, wp=4, wn=1, wtopr=1, wbotr=0.5, wpr=2, wnr=0.5, cin=26, cf=7.25, csw=0.3),
 }
-L_TOP, L_BOT, L_INV, L_MIN = 4, 0.5, 1, 0.13
+L_TOP, L_BOT, L_INV, L_MIN = 4, 0.5, 2, 0.13
 W_CLAMP = 0.15                          # T-switch clamps and power-down clamps
 W_LOGIC_P, W_LOGIC_N = 0.3, 0.15        # control and code inverters
 W_DIODE, L_DIODE = 1, 4                 # local PMOS diode, four units
 W_PULLUP = 0.3                          # diode pull-up pair
 W_PLATE = 0.3                           # plate switches
-UNIT = 2.26                             # trim unit cap
+UNIT = 2.2                              # trim unit cap
 DECAP = 18.2
 STEP_W, STEP_L, STEP_B = 0.5, 23.8, 3   # rppd step resistor, l per stripe
 

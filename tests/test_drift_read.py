@@ -9,10 +9,10 @@ CASE = ROOT / "tests" / "cases" / "known_drift.sp"
 READ = ROOT / "benches" / "drift_read.inc"
 
 
-def run_case(tmp_path, leak, gain=90, read=None):
+def run_case(tmp_path, leak, gain=90, read=None, scale=100):
     """Runs the known-drift deck with the reading inlined, as signoff inlines $ROOT includes."""
-    deck = CASE.read_text().replace(".param tstep=117u vstep=0.2m gain_true=90 leak=2",
-                                    f".param tstep=117u vstep=0.2m gain_true={gain} leak={leak}")
+    deck = CASE.read_text().replace(".param tstep=117u vstep=20m gain_true=90 leak=2 scale=100",
+                                    f".param tstep=117u vstep=20m gain_true={gain} leak={leak} scale={scale}")
     deck = deck.replace(".include $ROOT/benches/drift_read.inc", read or READ.read_text())
     (tmp_path / "case.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -42,4 +42,15 @@ def test_drift_does_not_depend_on_gain(tmp_path):
 
 def test_missing_valid_prints_nothing(tmp_path):
     figures = run_case(tmp_path, 2, read=READ.read_text().replace("v(valid)", "v(valid_missing)"))
+    assert "drift_mv" not in figures
+
+
+def test_plate_step_is_referred_by_the_capacitor_ratio(tmp_path):
+    # the same input-referred leak behind a plate of half the ratio must read the same drift
+    assert run_case(tmp_path, 2, scale=50)["drift_mv"] == pytest.approx(0.2, rel=0.08)
+    assert run_case(tmp_path, 0, scale=50)["drift_gain"] == pytest.approx(90, rel=0.01)
+
+
+def test_missing_plate_is_an_error(tmp_path):
+    figures = run_case(tmp_path, 2, read=READ.read_text().replace("xinj_p", "xinj_missing"))
     assert "drift_mv" not in figures

@@ -1,6 +1,6 @@
 # Design notes
 
-Every figure here is from a `signoff sim` run on the schematic, of the bench that its note names and at the corner it gives. A figure from before a fix was taken with that bench on the earlier circuit.
+Every figure here is from a `signoff sim` run of the bench that its note names, at the corner it gives. Until the amplifier core was drawn every block was its schematic; since then `wur_fgamp` is its extracted netlist (capacitance only) in every bench that contains it, and the notes on the core say so. A figure from before a fix was taken with that bench on the earlier circuit.
 
 ## Bias
 
@@ -16,11 +16,29 @@ Every figure here is from a `signoff sim` run on the schematic, of the bench tha
 
 **Gate settling.** With 1 pF blocking capacitors the gates were still 11 mV below `vgb` 2 us after `bias_en` at typ in the `detector` bench, since the 1 uA of `ib_det` must charge both capacitors before the diode stack takes over. At 0.7 pF the error is 1.7 mV at typ and 8 mV at slow, for 2% of signal, and the difference between the outputs is under 3 uV at every corner.
 
+**Gate resistor noise.** The 120 kohm rppd gate resistors on 0.7 pF have their corner near 1.8 MHz, above the band, so each gate carried its full 4kTR into the amplifier. In the first `noise` run at fast the resistors gave 46 uV of an 82 uV band term and sigma came to 115.6 uV against 80 uV (estimate, schematic). The resistors are now 20 kohm and the sinks and their diode 1u/4u in strong inversion, which put the resistors' share at about 20 uV. The lower resistance shunts the carrier on `rf_in` and costs about a sixth of the tuned level (7.0 mV at fast, 4.9 mV detuned, in `detector`).
+
 ## Amplifier
 
 **Floating gate off its switching point in AC benches.** The first `stability` and `amplifier` benches gave each floating gate a 1 Tohm resistor to its output (typ). About 0.35 pA of junction leakage into the gate across 1 Tohm moved it 80 mV off the switching point and railed the output, so the loop gain was that of a saturated stage. A 1e9 H bench-only inductor from each output to its gate now sets the DC point exactly, and is above 1 Tohm from 1 kHz up, so the AC result sees no extra path.
 
 **Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but the off currents of their devices, and through the closed resets neither had the floating gates. The first `threshold` run at slow stopped with a singular matrix at `fg2p`; once the outputs were clamped, any small change elsewhere (the comparator's input gates alone) still stopped the operating point. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down, and the threshold bench at slow runs.
+
+**Stage-1 noise.** With the gate resistors at 20 kohm, sigma was still 86.9 uV at typ and 98.2 uV at fast in `noise` on the extracted core, and the largest share came from the stage-1 inverter pairs (about 56 uV of the band term at fast), with the same noise frozen into stage 2 at `rst2`. Stage 1 now runs 2 uA an inverter (16u top device) at l=2u, stage 2 runs 0.5 uA at l=2u with Cin2 of 1 pF, and sigma is 67.6, 57.9 and 78.2 uV at typ, slow and fast on the extracted core (`noise`). The change costs about 3 uA of active current.
+
+**Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings, and the total gain 87.5 to 103.
+
+## Layout of the core
+
+**Buried-layer slivers from the kit's well tie.** The kit's ntap1 PCell draws an nBuLay of its own. Beside the wide well of a transistor row, from which the DRC deck derives its own buried layer, this left slivers that failed NBL.a and NBL.b in the first DRC run. The well ties are now drawn from Activ, Cont and Metal1 inside the row's well.
+
+**rst2 coupling above the trim array.** The first extraction put 0.135 fF from `r2` onto `fg1p` and 0.055 fF onto `fg1n`, because the lowest gate track of the logic block ran `r2` about 5 um above the trim array's signal bus, which has no twin near `fg1n`. The nominal `offset` run (typ, no mismatch) read +0.054 mV extracted against -0.0025 mV on the schematic. The supplies and `ib_trim` now take the tracks nearest the array with 4 um more gap, every full-height line comes down both sides, and `r2` couples 13.3 aF onto each gate alike (-0.0033 mV).
+
+**Open end of the step resistor.** LVS found one end of the rppd step resistor unconnected, because the `ib_trim` trunk of the decoupling capacitor joined the drain channel and not the gate channel where the resistor ends. It was joined before the first matching LVS.
+
+**TopMetal1 spacing after a Cf change.** A trial with Cf1 at 12.5 um left 1.45 um of TopMetal1 between the Cf1 plate and the floating-gate strip (TM1.b), since the PCell's plate reaches past its MIM. The Cf1 column now sits 2.7 um from the strip.
+
+**Threshold raised by the array wiring.** On the extracted core the code-8 threshold read 1.697, 1.773 and 1.582 mV at typ, slow and fast against 1.603, 1.705 and 1.489 mV on the schematic (`threshold`), and +1.8 mV read `dout` low at slow. The straps and plate lines add about 4 fF onto each gate beside each bit-3 plate, about 6% of the units. The units are now drawn at 2.2 um (7.6 fF), and the extracted threshold is 1.618, 1.705 and 1.509 mV.
 
 ## Comparator
 
@@ -51,3 +69,11 @@ Every figure here is from a `signoff sim` run on the schematic, of the bench tha
 **Spaces inside a measured expression.** `meas tran ... find v(xamp.fg1p, xamp.fg1n)` failed in the first `threshold` run with 'bad syntax', because meas splits its line at spaces, so the settling rows printed nothing. The benches now form the difference as a vector with `let` and measure that vector.
 
 **Control blocks in included files.** Run by plain ngspice, a `.control` block in an `.include`d file ran before the circuit was loaded, so the trip search's test had no circuit to run. signoff inlines `$ROOT` includes, so the benches were not affected; the tests inline the shared control files the same way before they run ngspice.
+
+**Frozen noise overstated in hold.** Stage-1 output noise integrated in hold gave 95 uV at fast, because `out1` carries feedthrough from the input up to 100 MHz. Stage 2 stores only the voltage across Cin2, and above its reset loop's band `fg2` follows `out1`. The `noise` bench now reads that voltage with stage 2 in reset, which gave 79.6 uV instead of 95 uV on the earlier circuit.
+
+**The d_cosim image runs once.** An `ac` analysis ahead of the transient in `offset` left the sequencer dead ('This VVP simulation has already run and can not be reused'), and none of 30 samples at typ gave a figure. The plate ratio of the charge input is now read from the instances' capacitances at the first stop of the transient. Before any analysis they read 0.
+
+**Trip search range.** The threshold search's steps add up to 1.77 mV, so on the extracted core at slow it stopped at 1.773 mV, which met the step row while +1.8 mV read low. The threshold search now starts at 1.6 mV.
+
+**Stability bench after the core was drawn.** Once `wur_trim` was drawn inside `wur_fgamp` and no longer a cell of its own, `stability` stopped with 'unknown subckt wur_trim', because the bench builds the stages from their subcircuits to break the loop at the Cf plates. It now includes the trim array's schematic, so `stability` runs on the schematic stages without wire estimates.
