@@ -20,32 +20,64 @@ need_corner = @case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	*) echo "make $@: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 
 # RECEIVER RUNS
-chain: rtl
+chain: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-chain-long: rtl
+chain-long: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
 	signoff sim $(CONFIG) chain_long --corner $(CORNER)
 
-mismatch: rtl
+mismatch: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
+
+# CORNER CROSSINGS
+# Outside CI, which runs every configuration in signoff/ whole; results go to doc/crossings.md.
+.PHONY: crossings
+CROSSINGS := ff_lv_hot,ss_lv_hot,ff_hv_cold,ss_bcs_cold,ff_wcs_hot
+CROSSING_BENCHES := bias detector amplifier stability threshold comparator noise
+CROSSINGS_OUT ?= build/signoff/crossings
+JOBS ?= 2
+
+crossings: rtl layout
+	$(call need_tool,signoff)
+	signoff sim crossings/devwakereceiver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(JOBS) --out $(CROSSINGS_OUT)
 
 # TESTS AND SIGN-OFF
 test:
 	$(call need_tool,python3)
 	python3 -m pytest -q tests
 
-check: rtl synth test
+check: rtl synth layout test
 	$(call need_tool,signoff)
+	signoff run signoff/wur_fgamp.toml
 	signoff run $(CONFIG)
 
+# DRAWN CORE
+PYTHON_EXE ?= python3
+CORE_GDS := build/layout/wur_fgamp.gds
+KLAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/wur_fgamp.py
+	@test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make $@: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/wur_fgamp.py $@
+
+extract: $(CORE_GDS)
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff extract signoff/wur_fgamp.toml wur_fgamp --out build/signoff/extract
+	signoff sim $(CONFIG) offset drift --corner $(CORNER) --out build/signoff/extract-$(CORNER)
+
 # NOT BUILT YET
-layout extract predict datasheet:
+predict datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
 
 # COSIM IMAGE

@@ -5,7 +5,10 @@ rsrc rf_emf rf_src 50
 xmatch rf_src rf_in wur_lmatch
 
 * RECEIVER
-xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+* the sequencer's d_cosim view takes its reset from en_seq and drives its outputs from
+* vdd_seq, so the supply switch and its power-up reset wake the chain
+xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 

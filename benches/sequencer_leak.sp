@@ -23,13 +23,13 @@ xcode3 code3 vdd 0 sg13g2_tiehi
 
 * SEQUENCER
 xsupply vdd_on 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1 rst2 trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
 
 * LOADS
 * one kit inverter on each output, as each analog block takes its digital inputs
 xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1
-xload_rst1 rst1_b rst1 vdd 0 sg13g2_inv_1
-xload_rst2 rst2_b rst2 vdd 0 sg13g2_inv_1
+xload_rst1 rst1_b rst1_n vdd 0 sg13g2_inv_1
+xload_rst2 rst2_b rst2_n vdd 0 sg13g2_inv_1
 xload_trim0 trim0_b trim0 vdd 0 sg13g2_inv_1
 xload_trim1 trim1_b trim1 vdd 0 sg13g2_inv_1
 xload_trim2 trim2_b trim2 vdd 0 sg13g2_inv_1
@@ -38,7 +38,7 @@ xload_comp_en comp_en_b comp_en vdd 0 sg13g2_inv_1
 xload_valid valid_b valid vdd 0 sg13g2_inv_1
 
 .control
-save i(von) vdd_seq en_seq rst1 rst2 bias_en valid
+save i(von) vdd_seq
 tran 10n 20u
 
 * SUPPLY CURRENT

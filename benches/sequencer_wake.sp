@@ -26,13 +26,13 @@ xcode3 code3 vdd 0 sg13g2_tiehi
 
 * SEQUENCER
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1 rst2 trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
 
 * LOADS
 * every digital input of an analog block enters through the block's own inverter
 xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1
-xload_rst1 rst1_b rst1 vdd 0 sg13g2_inv_1
-xload_rst2 rst2_b rst2 vdd 0 sg13g2_inv_1
+xload_rst1 rst1_b rst1_n vdd 0 sg13g2_inv_1
+xload_rst2 rst2_b rst2_n vdd 0 sg13g2_inv_1
 xload_trim0 trim0_b trim0 vdd 0 sg13g2_inv_1
 xload_trim1 trim1_b trim1 vdd 0 sg13g2_inv_1
 xload_trim2 trim2_b trim2 vdd 0 sg13g2_inv_1
@@ -41,8 +41,11 @@ xload_comp_en comp_en_b comp_en vdd 0 sg13g2_inv_1
 xload_valid valid_b valid vdd 0 sg13g2_inv_1
 
 .control
-save en clk vdd_seq en_seq bias_en rst1 rst2 trim3 valid
-tran 10n 46u
+save en clk vdd_seq en_seq bias_en rst1_n rst2_n trim3 valid
+* The step is held to 0.25 ns, which costs about 15 minutes. With 10 ns steps ngspice stopped
+* with a NaN node as the cells left reset on the switched rail, and with 1 ns or 0.5 ns steps
+* at a later clock edge. At slow it still stops, as en falls.
+tran 10n 46u 0 0.25n
 
 let half = supply/2
 let high = 0.9*supply
@@ -59,8 +62,8 @@ let t_valid = -1
 meas tran t_up trig v(en) val=half rise=1 targ v(vdd_seq) val=high rise=1 td=$&ten
 meas tran t_seq trig v(en) val=half rise=1 targ v(en_seq) val=half rise=1 td=$&ten
 meas tran t_bias trig v(en) val=half rise=1 targ v(bias_en) val=half rise=1 td=$&ten
-meas tran t_rst1 trig v(en) val=half rise=1 targ v(rst1) val=half fall=1 td=$&ten
-meas tran t_rst2 trig v(en) val=half rise=1 targ v(rst2) val=half fall=1 td=$&ten
+meas tran t_rst1 trig v(en) val=half rise=1 targ v(rst1_n) val=half rise=1 td=$&ten
+meas tran t_rst2 trig v(en) val=half rise=1 targ v(rst2_n) val=half rise=1 td=$&ten
 meas tran t_trim trig v(en) val=half rise=1 targ v(trim3) val=half rise=1 td=$&ten
 meas tran t_valid trig v(en) val=half rise=1 targ v(valid) val=half rise=1 td=$&ten
 let vdd_seq_up_ns = t_up*1e9
@@ -96,11 +99,11 @@ end
 let t_check = ten + 1.5u
 let r1 = -1
 let r2 = -1
-meas tran r1 find v(rst1) at=$&t_check
-meas tran r2 find v(rst2) at=$&t_check
+meas tran r1 find v(rst1_n) at=$&t_check
+meas tran r2 find v(rst2_n) at=$&t_check
 if (r1 ge 0) and (r2 ge 0)
-  let resets_high_after_wake = (r1 gt high) and (r2 gt high)
-  echo "resets_high_after_wake = $&resets_high_after_wake"
+  let resets_closed_after_wake = (r1 lt 0.1*supply) and (r2 lt 0.1*supply)
+  echo "resets_closed_after_wake = $&resets_closed_after_wake"
 end
 
 * RAIL DROOP
@@ -132,8 +135,8 @@ let t_valid2 = -1
 meas tran t_off trig v(en) val=half fall=1 targ v(en_seq) val=half fall=1 td=$&toff
 meas tran t_seq2 trig v(en) val=half rise=2 targ v(en_seq) val=half rise=1 td=$&ten2
 meas tran t_bias2 trig v(en) val=half rise=2 targ v(bias_en) val=half rise=1 td=$&ten2
-meas tran t_rst12 trig v(en) val=half rise=2 targ v(rst1) val=half fall=1 td=$&ten2
-meas tran t_rst22 trig v(en) val=half rise=2 targ v(rst2) val=half fall=1 td=$&ten2
+meas tran t_rst12 trig v(en) val=half rise=2 targ v(rst1_n) val=half rise=1 td=$&ten2
+meas tran t_rst22 trig v(en) val=half rise=2 targ v(rst2_n) val=half rise=1 td=$&ten2
 meas tran t_trim2 trig v(en) val=half rise=2 targ v(trim3) val=half rise=1 td=$&ten2
 meas tran t_valid2 trig v(en) val=half rise=2 targ v(valid) val=half rise=1 td=$&ten2
 let en_seq_off_ns = t_off*1e9
@@ -168,11 +171,40 @@ end
 let t_check2 = ten2 + 1.5u
 let s1 = -1
 let s2 = -1
-meas tran s1 find v(rst1) at=$&t_check2
-meas tran s2 find v(rst2) at=$&t_check2
+meas tran s1 find v(rst1_n) at=$&t_check2
+meas tran s2 find v(rst2_n) at=$&t_check2
 if (s1 ge 0) and (s2 ge 0)
-  let resets_high_after_rewake = (s1 gt high) and (s2 gt high)
-  echo "resets_high_after_rewake = $&resets_high_after_rewake"
+  let resets_closed_after_rewake = (s1 lt 0.1*supply) and (s2 lt 0.1*supply)
+  echo "resets_closed_after_rewake = $&resets_closed_after_rewake"
+end
+
+* OUTPUTS IN POWER-DOWN
+* the highest of the rail and of the outputs into the always-on blocks, from 1 us after
+* en falls to its next rise; a max over a window that the run never reached reads 0, so
+* nothing is printed unless the run got there
+let t_quiet = toff + 1u
+let t_last = time[length(time) - 1]
+let rail_off = -1
+meas tran rail_off max v(vdd_seq) from=$&t_quiet to=$&ten2
+if (rail_off gt -1) and (t_last ge ten2)
+  let vdd_seq_off_mv = rail_off*1e3
+  echo "vdd_seq_off_mv = $&vdd_seq_off_mv"
+end
+let outputs_off = -1
+let missing = 0
+foreach output bias_en rst1_n rst2_n trim3 valid
+  let level = -1
+  meas tran level max v($output) from=$&t_quiet to=$&ten2
+  if level lt -0.5
+    let missing = 1
+  end
+  if level gt outputs_off
+    let outputs_off = level
+  end
+end
+if (missing eq 0) and (t_last ge ten2)
+  let outputs_off_mv = outputs_off*1e3
+  echo "outputs_off_mv = $&outputs_off_mv"
 end
 
 * RAIL AT THE SECOND RISE OF EN

@@ -1,30 +1,143 @@
-wur power-down current: analog blocks and the synthesised sequencer in reset
+wur power-down current after en falls: analog blocks, supply switch and kit-cell sequencer
 
-.param ten=1 code=8
+.param toff=20.3u code=8
+.csparam toff={toff} supply={vdd}
 .option method=gear reltol=1e-4 klu
-.include $ROOT/benches/receiver.inc
+.include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/build/rtl/wur_sequencer_cells.sp
 .include $ROOT/ip/wur_analog.sp
 
-* RECEIVER
-* ten of 1 s keeps en low and the clock stopped for the whole run; the sequencer sits on its
-* switched rail, collapsed in power-down
+* SUPPLIES
+* the macro's own supply is vdd; the bench's reference and pin drivers run from vdd_drive,
+* so i(vdd) plus the iref pin current is the macro's current
+vdd vdd 0 {vdd}
+vdrive vdd_drive 0 {vdd}
+
+* REFERENCE
+* 1 uA mirrored from vdd_drive, so the pin's current in power-down is bounded by the mirror
+iref0 iref_diode 0 1u
+xmref1 iref_diode iref_diode vdd_drive vdd_drive sg13_lv_pmos w=2u l=4u
+xmref2 iref_pin iref_diode vdd_drive vdd_drive sg13_lv_pmos w=2u l=4u
+viref iref_pin iref 0
+
+* TIMER
+* en is high from the operating point and falls at toff. The clock's first rising edge is at
+* 1 us and it stops low before en falls, as the chip's timer stops it. Kit inverters drive
+* both pins, so their sources are inverted.
+ven_src en_b 0 pwl(0 0 {toff} 0 {toff+1n} {vdd})
+xen_drive en en_b vdd_drive 0 sg13g2_inv_1
+vtick tick 0 pulse(0 1 {1u-0.5n} 1n 1n 0.5u 1u)
+vgate gate 0 pwl(0 1 {toff-0.2u} 1 {toff-0.2u+1n} 0)
+bclk_src clk_b 0 v={vdd}*(1-v(tick)*v(gate))
+xclk_drive clk clk_b vdd_drive 0 sg13g2_inv_1
+
+* CODE PINS
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+
+* MACRO
+* The analog blocks are on transistors and take their inputs from the sequencer's d_cosim
+* view, whose buffers sit on vdd_seq behind the real supply switch. The deck starts awake,
+* with en high at the operating point, so the rail is up and en_seq is released. The d_cosim
+* view takes its power-up reset at time zero and wakes the blocks through the full sequence.
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
+* KIT-CELL SEQUENCER
+* The synthesised netlist sits on the same switched rail with its reset on en_seq, so its
+* library leakage, its reset at the fall of en and its share of the rail are in the figure.
+* ngspice stops with NaN when these cells leave reset or are clocked on a switched rail, so
+* they are never clocked here. Each flop's slave latch starts in the awake state instead
+* (count saturated at 12, every output high), and their own clock pin is held low
+* throughout, where clk stands when en falls. Each output drives one dummy input on the bench
+* supply, in place of the block input that the d_cosim view drives.
+xcell_clock cell_clk vdd_drive vdd_drive 0 sg13g2_inv_1
+xcells vdd_seq 0 cell_clk en_seq code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
++ cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
+.ic v(xcells.xcount_0.net5)=0 v(xcells.xcount_1.net5)=0
+.ic v(xcells.xcount_2.net5)={vdd} v(xcells.xcount_3.net5)={vdd}
+.ic v(xcells.xen_meta.net5)={vdd} v(xcells.xbias_en.net5)={vdd}
+.ic v(xcells.xrst1_n.net5)={vdd} v(xcells.xrst2_n.net5)={vdd}
+.ic v(xcells.xtrim_step.net5)={vdd} v(xcells.xcomp_en.net5)={vdd}
+xdummy_bias_en dummy_bias_en cell_bias_en vdd_drive 0 sg13g2_inv_1
+xdummy_rst1 dummy_rst1 cell_rst1_n vdd_drive 0 sg13g2_inv_1
+xdummy_rst2 dummy_rst2 cell_rst2_n vdd_drive 0 sg13g2_inv_1
+xdummy_trim0 dummy_trim0 cell_trim0 vdd_drive 0 sg13g2_inv_1
+xdummy_trim1 dummy_trim1 cell_trim1 vdd_drive 0 sg13g2_inv_1
+xdummy_trim2 dummy_trim2 cell_trim2 vdd_drive 0 sg13g2_inv_1
+xdummy_trim3 dummy_trim3 cell_trim3 vdd_drive 0 sg13g2_inv_1
+xdummy_comp_en dummy_comp_en cell_comp_en vdd_drive 0 sg13g2_inv_1
+xdummy_valid dummy_valid cell_valid vdd_drive 0 sg13g2_inv_1
+
 .control
-save vdd#branch viref#branch
-tran 100n 40u
+save vdd#branch viref#branch vdd_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
+save cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid
+tran 100n 120.3u
+
+* AWAKE BEFORE EN FALLS
+* every figure needs the run to have reached its end, because a meas over a window beyond
+* the last point can read 0 without failing
+let t_last = time[length(time) - 1]
+let finished = t_last gt toff + 99.99u
+let t_awake = toff - 0.5u
+let valid_at = 0
+let cell_valid_at = 0
+meas tran valid_at find v(valid) at=$&t_awake
+meas tran cell_valid_at find v(cell_valid) at=$&t_awake
+let awake = finished and (valid_at gt 0.5*supply) and (cell_valid_at gt 0.5*supply)
+echo "awake = $&awake"
 
 * SUPPLY CURRENT
-* averaged after settling; a transient, as a failed operating point would pass silently
-meas tran i_supply avg vdd#branch from=20u to=40u
-meas tran i_ref avg viref#branch from=20u to=40u
-let powerdown_na = 1e9*(i_ref - i_supply)
-echo "powerdown_na = $&powerdown_na"
+* the macro's supply and the reference pin, over the 100 us after en falls and over its last
+* 10 us; each average starts at 1 kA, which no run gives, so a failed meas prints nothing
+let t_end = toff + 100u
+let t_settled = toff + 90u
+let i_supply = 1e3
+let i_ref = 1e3
+let i_supply_settled = 1e3
+let i_ref_settled = 1e3
+meas tran i_supply avg vdd#branch from=$&toff to=$&t_end
+meas tran i_ref avg viref#branch from=$&toff to=$&t_end
+meas tran i_supply_settled avg vdd#branch from=$&t_settled to=$&t_end
+meas tran i_ref_settled avg viref#branch from=$&t_settled to=$&t_end
+let measured = (abs(i_supply) lt 1) and (abs(i_ref) lt 1) and (abs(i_supply_settled) lt 1) and (abs(i_ref_settled) lt 1)
+if measured and finished
+  let powerdown_na = 1e9*(i_ref - i_supply)
+  let settled_na = 1e9*(i_ref_settled - i_supply_settled)
+  echo "powerdown_na = $&powerdown_na"
+  echo "settled_na = $&settled_na"
+end
+
+* RAIL AND OUTPUTS AFTER THE FALL
+* the rail and the highest output of either sequencer view, 1 us after en falls
+let t_check = toff + 1u
+let rail = -1
+meas tran rail find v(vdd_seq) at=$&t_check
+if (rail gt -1) and finished
+  let vdd_seq_1us_mv = 1e3*rail
+  echo "vdd_seq_1us_mv = $&vdd_seq_1us_mv"
+end
+let highest = -1
+let missing = 0
+foreach output bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid
+  let level = -1
+  meas tran level find v($output) at=$&t_check
+  if level lt -0.5
+    let missing = 1
+  end
+  if level gt highest
+    let highest = level
+  end
+end
+if (missing eq 0) and finished
+  let outputs_1us_mv = 1e3*highest
+  echo "outputs_1us_mv = $&outputs_1us_mv"
+end
 .endc
 
 .end

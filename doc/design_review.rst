@@ -60,8 +60,8 @@ Findings on the first plan
      - Blocks both phase-margin rows
      - Stage in hold, a bench-only DC path above 1 Tohm from 1 kHz up, Middlebrook double
        injection at the output side of Cf.
-     - ``stability`` at every corner; reset settling rows in ``threshold``. The check against
-       the trim step's overshoot in transient has not been run.
+     - ``stability`` at every corner; reset settling rows in ``threshold``, which also prints the
+       trim step's overshoot (under 0.3% at typ, under 1% at every crossing).
    * - R7
      - Twelve flip-flops and 33 gates come to about 59 nA at fast and 85 C against 40 nA.
      - Likely blocks power-down
@@ -84,7 +84,8 @@ Findings on the first plan
      - The noise budget counted stage-1 kT/C, which stage 2 stores and cancels.
      - Costs margin on the stretch row
      - Frozen stage-1 output noise, stage-2 kT/C over the stage-1 gain, and band noise.
-     - The model, which is not built yet.
+     - ``noise`` at every corner counts the three terms (estimates); the model, which is not
+       built yet, will take them.
 
 Cases from the second review
 ----------------------------
@@ -102,8 +103,9 @@ Cases from the second review
      - 1 uA charging 20 pF of detector gates takes 10 us, so the gates still ramp at ``rst1``
        and an RC mismatch stores offset that no bench sees.
      - Hidden offset
-     - 0.7 pF blocking capacitors and 120 kohm gate resistors; ``vgb`` is a diode stack of low
-       impedance with no capacitor, so the gates settle within 2 us of ``bias_en``.
+     - 0.7 pF blocking capacitors and gate resistors (120 kohm then, 20 kohm since the noise fix
+       of C2); ``vgb`` is a diode stack of low impedance with no capacitor, so the gates settle
+       within 2 us of ``bias_en``.
      - ``detector`` (``settle_uv`` row); ``offset`` uses the transistor detector with mismatch,
        woken from power-down.
    * - S2
@@ -112,7 +114,8 @@ Cases from the second review
      - Rows signed off on the wrong netlist
      - A configuration of kind analog for ``wur_fgamp`` with DRC, LVS and the offset and drift
        rows on the extracted netlist.
-     - Not built yet: both rows stay pending until the layout and that configuration exist.
+     - ``signoff/wur_fgamp.toml`` (DRC, LVS, amplifier rows on the extracted core); ``offset``
+       and ``drift`` simulate the extracted core with the other blocks as schematics.
    * - S3
      - ``valid`` is a fixed count, and a '1' as the first bit hides a settling tail that holds
        the output high without carrier.
@@ -120,3 +123,100 @@ Cases from the second review
      - The chain sends a carrier-free '0' from ``valid``, then 101; ``wakeup_us`` runs to the
        first decision after which every decision is right.
      - ``chain`` at every corner.
+
+Findings on the first circuit
+-----------------------------
+
+The first transistor netlists, benches and CI results were read against the plan, with two
+short runs at fast. Each finding below has its fix in the circuit or bench named, and the run
+that covers it. Figures are from ``signoff sim`` runs with ``wur_fgamp`` extracted (capacitance
+only) and every other block on the schematic, unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Fast, 85 C, awake, then ``en`` falls: the sequencer's rail decays through leakage and holds
+       ``rst1`` and ``rst2``, which reset high, at mid-rail into the amplifier's inverters on
+       ``vdd``; 884 nA averaged over the 100 us after the fall.
+     - Blocks power-down
+     - The resets are active low (``rst1_n``, ``rst2_n``), so every sequencer output resets to
+       0 V, and a weak NMOS in ``wur_seqsupply`` (0.15u/2u) discharges ``vdd_seq`` while ``en``
+       is low, slowly enough that the flops clear first.
+     - ``standby`` starts awake and averages the 100 us after the fall: 56.1 nA at fast (settled
+       38.1 nA); the row ``sequencer_outputs_after_fall`` (2.3 mV at fast, -35.7 mV at slow);
+       the header-polarity fault reads 13 uA.
+   * - C2
+     - Fast, ``.noise`` of the detector through the L-match and the amplifier in hold: the
+       120 kohm gate resistors put 46 uV into an 82 uV band term, and sigma is 115.6 uV against
+       80 uV (estimate, schematic).
+     - Costs the noise budget
+     - Gate resistors of 20 kohm and strong-inversion sinks in ``wur_detector``; stage 1 at
+       2 uA an inverter and both stages at l=2u, Cin2 1 pF.
+     - ``noise`` at every corner (``noise_sigma``: 67.6, 57.9 and 78.2 uV at typ, slow and
+       fast, estimates), ``noise_gate_resistors`` (about 19 uV, so the rppd resistors make
+       noise), ``noise_sigma_fast_low_supply`` (78.1 uV).
+   * - C3
+     - ``offset``, ``threshold`` and ``drift`` put VCVS test inputs between ``det_p`` and the
+       amplifier, and leave out the wire loads of ``wur_analog``.
+     - Benches break the rule
+     - The benches place ``wur_analog`` itself; charge enters through a bench-only cap_cmim on
+       each first floating gate, behind 1 kohm and 10 pF, referred by Cin over the plate as the
+       kit's models give them in the same run.
+     - ``offset`` (30 samples a corner), ``drift`` (10 samples at fast), ``threshold`` at every
+       corner; tests of the ratio with known plates of 1/50, 1/100 and 1/200 of Cin and of a
+       missing plate.
+   * - C4
+     - The netlist claimed an inverter gain near 80; it was 37.5 to 53 in stage 1, so the
+       stage-1 loop gain was near 2.5 and the total gain 82.2 at fast and 81.9 at ff, 1.08 V,
+       85 C.
+     - Costs margin
+     - Inverters at l=2u (stage-1 inverter gain 44.6 to 60 over corners and crossings); the
+       comment gives the measured figure.
+     - ``amplifier`` prints ``inv1_gain`` and ``inv2_gain`` at every corner; rows
+       ``amp_gain_fast_low_supply`` (87.5) and ``amp_bandwidth_slow_hot`` (439 kHz);
+       ``make crossings``.
+   * - C5
+     - The kit-cell sequencer behind a plain 1 kohm stops ngspice with a NaN node at every
+       retry as its reset is released.
+     - The rail's wake-up and the sequencer's clocked current were not simulated
+     - No single cell or device gives NaN at its own bias: every transistor replayed alone at
+       the last accepted step is finite, and the stop needs most of the netlist on the soft
+       rail. A step held to 0.25 to 1 ns passes some decks. The clocked current is taken with
+       the kit cells on their own ideal supply, with ``en_seq`` from the real switch.
+     - ``tests/cases/sequencer_soft_rail.sp`` (a listed miss); ``current`` at typ (12.17 uA,
+       of which 0.17 uA is the kit-cell sequencer); ``sequencer_wake`` completes at typ and fast
+       and stops at slow (listed).
+   * - C6
+     - ``chain``, ``current`` and ``offset`` ran the d_cosim sequencer on ``vdd`` with its reset
+       from ``en``, so the supply switch never acted among the analog blocks.
+     - The macro's wake-up was not simulated
+     - The d_cosim view sits on ``vdd_seq`` behind ``wur_seqsupply`` and takes its reset from
+       ``en_seq`` in every bench that wakes the macro.
+     - ``chain`` at typ, slow and fast: 0 bit errors, wake-up 15.0 us.
+   * - C7
+     - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone
+       puts the square-law trip power 1.3 dB from the circuit's.
+     - Decides the model's agreement
+     - None yet: the single-bit trip runs belong to the model, which is not built.
+     - Listed as open (``chain_detector_level``).
+   * - L1
+     - Drawn core, typ: ``r2`` ran 5 um above the trim array's signal bus with no twin near
+       ``fg1n``, 0.08 fF more onto ``fg1p``; +0.054 mV of residual offset with no mismatch.
+     - Costs offset margin
+     - Supplies and ``ib_trim`` take the tracks nearest the array, and every full-height line
+       comes down both sides; ``r2`` now couples 13.3 aF onto each gate.
+     - ``offset`` on the extracted core (-0.0033 mV with no mismatch).
+   * - L2
+     - Drawn core: the array's straps and plate lines add about 6% onto each gate, so the
+       code-8 threshold read 1.773 mV at slow and +1.8 mV read ``dout`` low.
+     - Blocks the threshold rows
+     - Trim units drawn at 2.2 um (7.6 fF) in the schematic and the layout.
+     - ``threshold`` at every corner (1.618, 1.705 and 1.509 mV); ``make crossings`` (1.805 mV
+       at ff with wcs passives, listed).

@@ -68,11 +68,16 @@ def main():
                 nodes.append(node(connections[pin]))
             else:
                 sys.exit(f"{name} ({cell}): pin {pin} is not connected")
-        instance = "x" + re.sub(r"\W", "", name).strip("_")
+        # a flop is named after its output, so a bench can set its latch by name
+        flop = cell.startswith(("sg13g2_df", "sg13g2_sdf"))
+        if flop and "Q" in connections:
+            instance = "x" + node(connections["Q"])
+        else:
+            instance = "x" + re.sub(r"\W", "", name).strip("_")
         lines.append(f"{instance} " + " ".join(nodes) + f" {cell}")
         used.update(nodes)
         count += 1
-        flops += cell.startswith(("sg13g2_df", "sg13g2_sdf"))
+        flops += flop
     lines.append(".ends")
 
     unconnected = [port for port in PORTS if port not in used]

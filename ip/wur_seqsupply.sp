@@ -13,11 +13,20 @@ xnen2 stack en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xhead vdd_seq enb vdd vdd sg13_lv_pmos w=4u l=0.5u
 xdecap vdd_seq vss cap_cmim w=30u l=30u      ; 1.35 pF
 
+* RAIL DISCHARGE
+* on only while en is low, because a rail left to its own leakage holds the sequencer's
+* outputs at mid-rail into the always-on blocks for tens of microseconds. It is weak on
+* purpose: the rail must outlast the reset, which takes about 15 ns at slow, so that every
+* flop is cleared and drives its output to 0 V before the rail goes. A minimum device
+* emptied the rail first at slow and left a set output floating near 170 mV.
+* In power-down it carries only the header's off current.
+xdis vdd_seq enb vss vss sg13_lv_nmos w=0.15u l=2u
+
 * RESET DELAY
 * en_seq follows en up only after the rail has charged the RC (50 ns time constant), and
 * falls within nanoseconds of en, because the NMOS discharges the capacitor directly.
-* In power-down the whole chain sits on the collapsed rail, so the sequencer's outputs,
-* rst1 and rst2 included, rest near 0 V until en_seq resets the flops at the next wake-up.
+* The flops are reset before the rail falls, and every output resets low, so each output
+* into the always-on blocks goes to 0 V and stays there while the rail is discharged.
 xpdel charge enb vdd_seq vdd_seq sg13_lv_pmos w=0.3u l=0.13u
 xrdel charge delayed vss rppd w=0.5u l=192u b=0     ; 100 kohm
 xcdel delayed vss cap_cmim w=18u l=18u               ; 0.5 pF

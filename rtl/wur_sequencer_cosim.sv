@@ -13,17 +13,21 @@ module wur_sequencer_cosim (
     output logic       valid
 );
 
-    logic started = 1'b0;
+    logic [1:0] start = 2'd0;
 
     // d_cosim sets the inputs before any process waits on them, so an en that
-    // is low from time zero gives no reset edge and every output stays x.
-    // The core sees en as x for the first picosecond, which turns a low en
-    // into a negedge once the flops are waiting on it.
-    initial #0.001 started = 1'b1;
+    // is steady from time zero gives no reset edge and every output stays x.
+    // The core sees en as x for the first picosecond and low for the second,
+    // which resets every flop whatever the level of en at time zero. A deck
+    // that starts awake relies on this as the power-up reset it cannot show.
+    initial begin
+        #0.001 start = 2'd1;
+        #0.001 start = 2'd2;
+    end
 
     wur_sequencer core (
         .clk     (clk),
-        .en      (started ? en : 1'bx),
+        .en      (start == 2'd2 ? en : start == 2'd1 ? 1'b0 : 1'bx),
         .code    (code),
         .bias_en (bias_en),
         .rst1_n  (rst1_n),

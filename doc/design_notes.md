@@ -54,9 +54,13 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 
 **Library leakage in power-down.** The synthesised sequencer leaked 321 nA at fast (ff, 1.32 V, 85 C) in `sequencer_leak` against its 50 nA share of the power-down limit, because each of its ten `sg13g2_dfrbpq_1` leaks about 20 nA there. The kit has no low-leakage flip-flop and the sequence needs ten. We moved the sequencer onto its own rail behind a PMOS header (`wur_seqsupply`, w=4u l=0.5u) that `en` turns off through an always-on inverter. The rail collapses to a few millivolts in power-down, and the switch with the sequencer takes 1.4 nA at fast in `sequencer_leak`; the whole macro takes 34.5 nA in `standby`. The always-on pull-down is a stack of two minimum-length NMOS, because in this kit the longer NMOS leaks more at fast.
 
-**Reset of the switched sequencer.** With its rail collapsed the sequencer cannot hold its outputs, so `rst1` and `rst2` rest near 0 V in power-down and the reset switches are open. Every analog block is off with its digital inputs at 0 V, so this costs nothing. At wake-up the sequencer's reset (`en_seq`) comes from a 100 kohm by 0.5 pF delay on the switched rail, a 50 ns time constant against the 1 us to the first clock edge, and the flip-flops then close both resets. This wake-up is not simulated yet (next note).
+**Resets at mid-rail after en fell.** The first `wur_seqsupply` left its rail to decay through the sequencer's own leakage into 1.35 pF, and `rst1` and `rst2`, which reset high, followed it. At fast the amplifier's reset inverters on `vdd` then drew 10.8 uA at mid-rail, and the macro took 884 nA averaged over the 100 us after `en` fell, while the old `standby` bench, which started in power-down, read only 34.5 nA. The resets are now active low (`rst1_n`, `rst2_n`), so every output of the sequencer resets to 0 V, and an NMOS discharges `vdd_seq` while `en` is low. `standby` now starts awake, and gives 56.1 nA at fast over the 100 us after the fall, with 38.1 nA once settled.
 
-**ngspice stops with the kit-cell sequencer awake.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or even behind a plain 1 kohm), the `sequencer_wake` transient stops with 'timestep too small' at the first edge after the reset releases, at every corner. The `current` bench stopped the same way at its first reset edge (typ), with the kit-cell sequencer on the ideal supply, both when it drove the blocks and when it ran beside them on its own source. Tolerances, integration method, solver, gmin and shunt options did not help. The `sequencer_wake` bench is kept as it is and listed as open, and the `current` bench drives the blocks from the d_cosim sequencer, so its figure leaves out the sequencer's clocked current.
+**Rail discharge racing the reset.** With a minimum NMOS (0.3u/0.13u) as the discharge, the rail emptied at slow before the flops had cleared, so one output stayed at 170 mV in power-down (`standby`, slow) and every output glitched above half supply 8 ns into the next wake-up (`sequencer_wake`, slow). The discharge is now a weak 0.15u/2u device, so the reset (about 15 ns at slow) finishes first, and the highest output 1 us after the fall reads -35.7 mV at slow and 2.3 mV at fast. The row `sequencer_outputs_after_fall` holds it.
+
+**ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or even behind a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and fails only with most of the netlist there. Every transistor replayed alone over the last accepted step evaluates without NaN. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck but not the larger ones. So the benches keep the kit cells away from clock edges on a solved rail. `standby` starts the kit-cell netlist awake on `vdd_seq` from `.ic` with its clock held, beside the d_cosim view that wakes the analog blocks. `current` runs the kit cells on their own ideal supply with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current (12.17 uA at typ). With 10 ns, 0.5 ns or a clock shared with the comparator, the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again. `sequencer_wake` completes with steps held to 0.25 ns at typ and fast and still stops at slow.
+
+**Measures over a window that was never reached.** `meas ... max from= to=` over a window past the last point of a stopped run returned 0 instead of failing, so `sequencer_wake` printed a collapsed rail of 0 mV from a run that had stopped at 12.5 us. Every figure over a late window now needs the run's last point past that window, and the supply readings have tests for it.
 
 ## Benches
 
