@@ -12,8 +12,10 @@ let search_read = 0.25u
 let trip = search_start
 
 * The steps add up to 1.77 mV, so the search covers search_start plus or minus that much. The
-* plate is set to search_start 1 us before the first decision, once the ratio can be read.
-let at = search_first - 1u
+* plate is set to search_start 0.75 us before the first decision, once the ratio can be read.
+* The stop sits in the clock's high phase like every other, because a resume on the edge at
+* which valid rises failed to converge (slow, one offset sample in 30).
+let at = search_first - 1u + search_read
 stop when time = $&at
 let k = 0
 while k lt search_decisions
