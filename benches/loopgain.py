@@ -5,33 +5,13 @@ import sys
 
 import numpy as np
 
+from wrdata import read_columns
+
 
 def read_probe(path):
     """Reads freq, Tv and Ti columns written by ngspice wrdata with a single scale."""
-    rows = []
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header[:1] != ["frequency"]:
-            raise ValueError(f"{path}: no 'frequency' header")
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}: row of {len(fields)} fields under {len(header)} names")
-            rows.append([float(x) for x in fields])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two frequency points")
-    data = np.array(rows)
-    names = header
-    def column(name):
-        if name not in names:
-            raise ValueError(f"{path}: column {name} missing")
-        return data[:, names.index(name)]
-    freq = column("frequency")
-    tv = column("tv_re") + 1j * column("tv_im")
-    ti = column("ti_re") + 1j * column("ti_im")
-    return freq, tv, ti
+    freq, tv_re, tv_im, ti_re, ti_im = read_columns(path, ["tv_re", "tv_im", "ti_re", "ti_im"])
+    return freq, tv_re + 1j * tv_im, ti_re + 1j * ti_im
 
 
 def loop_gain(tv, ti):

@@ -1,7 +1,8 @@
 * SEQUENCER
-* the d_cosim view behind the supply switch, with its reset from en_seq, as in the chain
-xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+* The d_cosim view runs on vdd with its reset from en. With its kit buffers behind the supply
+* switch, as in the chain, two runs each lost one slow sample of 30 to 'timestep too small' at
+* a comparator decision, and kit cells on a solved rail are known to stop ngspice that way.
+xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
 
 * ANTENNA
 rrf rf_in 0 50

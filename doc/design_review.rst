@@ -198,7 +198,9 @@ only) and every other block on the schematic, unless a line says otherwise.
        from ``en``, so the supply switch never acted among the analog blocks.
      - The macro's wake-up was not simulated
      - The d_cosim view sits on ``vdd_seq`` behind ``wur_seqsupply`` and takes its reset from
-       ``en_seq`` in every bench that wakes the macro.
+       ``en_seq`` in ``chain``, ``current`` and ``standby``. The offset, threshold and drift
+       benches keep it on ``vdd``, because there it lost one slow offset sample in 30 to
+       'timestep too small' in each of two runs.
      - ``chain`` at typ, slow and fast: 0 bit errors, wake-up 15.0 us.
    * - C7
      - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone

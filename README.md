@@ -47,10 +47,8 @@ bench. Each figure names the `signoff sim` bench that printed it.
 | Comparator offset, 30 samples, 0.12 V / 0.45 V common mode | within 15 mV | 6.2 / 9.0 mV | | | `comparator_offset` | schematic |
 
 All figures come from one CI run of `signoff run signoff/devwakereceiver.toml` (its value table)
-on a clean clone. For sampled rows the two ends of mean plus or minus 3 sigma are given. In
-that run one slow offset sample (20 of 30) stopped with 'timestep too small' at a resume on a
-clock edge; the search now resumes in the clock's high phase, and that sample then gave
-+0.005 mV in a rerun of its deck. The crossings, rows of their own at the locked corners
+on a clean clone. For sampled rows the two ends of mean plus or minus 3 sigma are given. The
+crossings, rows of their own at the locked corners
 (`noise_sigma_fast_low_supply` 78.1 uV, `amp_gain_fast_low_supply` 87.5,
 `amp_bandwidth_slow_hot` 439 kHz, `threshold_above_slow_hot`), are in `doc/crossings.md`.
 
