@@ -1,7 +1,7 @@
 wur residual offset after auto-zero, input-referred with the comparator, code 0
 
 .param ten=2u code=0 tstep=1 vstep=0
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu gmin=1e-15     ; gmin: timestep failures at comparator decisions otherwise, as in the comparator benches
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/ip/wur_analog.sp

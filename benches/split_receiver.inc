@@ -1,7 +1,5 @@
 * SEQUENCER
-* The d_cosim view runs on vdd with its reset from en. With its kit buffers behind the supply
-* switch, as in the chain, two runs each lost one slow sample of 30 to 'timestep too small' at
-* a comparator decision, and kit cells on a solved rail are known to stop ngspice that way.
+* the d_cosim view on vdd with its reset from en; the chain wakes the supply switch
 xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
 
 * ANTENNA

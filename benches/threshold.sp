@@ -1,7 +1,7 @@
 wur threshold step at code 8, its sign, and the reset loops' settling
 
 .param ten=2u code=8 tstep=1 vstep=0
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu gmin=1e-15     ; gmin: timestep failures at comparator decisions otherwise, as in the comparator benches
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/ip/wur_analog.sp

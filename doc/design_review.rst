@@ -199,8 +199,7 @@ only) and every other block on the schematic, unless a line says otherwise.
      - The macro's wake-up was not simulated
      - The d_cosim view sits on ``vdd_seq`` behind ``wur_seqsupply`` and takes its reset from
        ``en_seq`` in ``chain``, ``current`` and ``standby``. The offset, threshold and drift
-       benches keep it on ``vdd``, because there it lost one slow offset sample in 30 to
-       'timestep too small' in each of two runs.
+       benches keep it on ``vdd`` with its reset from ``en``.
      - ``chain`` at typ, slow and fast: 0 bit errors, wake-up 15.0 us.
    * - C7
      - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone

@@ -80,6 +80,6 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 
 **Trip search range.** The threshold search's steps add up to 1.77 mV, so on the extracted core at slow it stopped at 1.773 mV, which met the step row while +1.8 mV read low. The threshold search now starts at 1.6 mV.
 
-**Offset samples lost at slow.** With the d_cosim sequencer's kit buffers behind the supply switch in the offset, threshold and drift benches, as in the chain, each of two CI runs lost one of its 30 slow `offset` samples to 'timestep too small' at a comparator decision (16.007 us in sample 20, 24.005 us in sample 14). A rerun of either deck with any small change (a stop moved by 0.25 us, gmin, another solver, the sequencer on `vdd`) passed, so the stop depends on the step history. The first stop came at a resume on the clock edge at which `valid` rises, so the search now resumes in the clock's high phase like every other stop, and these three benches run the d_cosim view on `vdd` with its reset from `en`, away from the solved rail that stops ngspice with kit cells on it. The chain, `current` and `standby` keep the switch.
+**Offset samples lost to 'timestep too small'.** Each of three CI runs lost one of its 90 `offset` samples to 'timestep too small' a few nanoseconds after a clock edge, at a comparator decision (slow sample 20 at 16.007 us, slow sample 14 at 24.005 us, fast sample 4 at 22.003 us). The failing decks repeat exactly, and `set ngdebug` shows a NaN node at every retry. The first came at a resume on the edge at which `valid` rises, so the search now resumes in the clock's high phase like every other stop. Moving the d_cosim view's kit buffers from the switched rail to `vdd` did not cure it (the third stop came after that). The offset and threshold decks now take gmin=1e-15, as the comparator benches already did for stops at the clock edge, and 180 offset samples (two seeds, three corners) and the threshold bench at every corner then ran without a stop. The three failing decks pass with it.
 
 **Stability bench after the core was drawn.** Once `wur_trim` was drawn inside `wur_fgamp` and no longer a cell of its own, `stability` stopped with 'unknown subckt wur_trim', because the bench builds the stages from their subcircuits to break the loop at the Cf plates. It now includes the trim array's schematic, so `stability` runs on the schematic stages without wire estimates.
