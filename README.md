@@ -31,8 +31,8 @@ bench. Each figure names the `signoff sim` bench that printed it.
 |---|---|---|---|---|---|---|
 | Chain bit errors, wake from power-down then 0, 1, 0, 1 at -40 dBm | 0 | 0 | 0 | 0 | `chain` | extracted core |
 | Wake-up, `en` to the first decision after which all are right | at most 20 us | 15.0 us | 15.0 us | 15.0 us | `chain` | extracted core |
-| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.083 / 0.099 mV | -0.076 / 0.088 mV (29 samples) | -0.094 / 0.114 mV | `offset` | extracted core |
-| Offset before auto-zero, 30 samples (printed only) | none | -10.1 / 9.6 mV | -10.2 / 9.3 mV | -10.0 / 9.5 mV | `offset` | extracted core |
+| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.083 / 0.099 mV | -0.074 / 0.086 mV | -0.094 / 0.114 mV | `offset` | extracted core |
+| Offset before auto-zero, 30 samples (printed only) | none | -10.1 / 9.6 mV | -10.2 / 9.6 mV | -10.0 / 9.5 mV | `offset` | extracted core |
 | Drift over 100 us, worst of 10 samples | within 0.4 mV | | | -0.058 mV | `drift` | extracted core |
 | Active current, with the kit-cell sequencer's clocked current | at most 26 uA | 12.17 uA | | | `current` | extracted core |
 | Power-down current, average over the 100 us after `en` falls (settled) | at most 150 nA | | | 56.1 nA (38.1 nA) | `standby` | extracted core |
@@ -105,20 +105,20 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 
 | Bench | One run | Note |
 |---|---|---|
-| `chain` | 4.7 to 5.0 min | one run a corner |
-| `current` | 3.7 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
-| `standby` | 80 to 85 s | one run a corner |
-| `detector` | 62 to 65 s | three copies of the match in one run |
-| `drift` | 28 to 33 s a sample | 10 samples at fast |
-| `comparator_offset` | 21 to 28 s a sample | 30 samples at typ |
-| `offset` | 10 to 23 s a sample | 30 samples a corner |
-| `threshold` | 22 to 24 s | |
-| `comparator` | 19 to 20 s | |
-| `noise`, `bias`, `amplifier`, `stability` | 2 s or less | |
+| `chain` | 5.8 to 6.0 min | one run a corner |
+| `current` | 4.1 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
+| `standby` | 100 to 114 s | one run a corner |
+| `detector` | 70 to 85 s | three copies of the match in one run |
+| `drift` | 29 to 41 s a sample | 10 samples at fast |
+| `comparator_offset` | 21 to 26 s a sample | 30 samples at typ |
+| `offset` | 17 to 27 s a sample | 30 samples a corner |
+| `threshold` | 23 to 25 s | |
+| `comparator` | 20 to 21 s | |
+| `noise`, `bias`, `amplifier`, `stability` | 3 s or less | |
 | `sequencer_wake` | about 15 min | outside CI (no row uses it); steps held to 0.25 ns; stops at slow |
 | `chain_long` | 22 min | typ, 16 bits, a make target outside CI, run before the core was drawn |
 
-The whole `.ci/run` took 10.6 minutes on 8 cores.
+The whole `.ci/run` took 12.1 minutes on 8 cores, of which 20 s for the drawn core's own configuration.
 
 ## Documents
 
