@@ -47,25 +47,6 @@ meas tran valid_at_search find v(valid) at=17u
 let settle1_uv = 1e6*abs(s1b - s1a)
 let settle2_uv = 1e6*abs(s2b - s2a)
 
-* TRIM STEP
-* peak of each stage's differential output after the trim step at 14 us, over its settled value
-let out1_diff = v(xana.xamp.out1p) - v(xana.xamp.out1n)
-let out2_diff = v(xana.amp_p) - v(xana.amp_n)
-meas tran out1_before avg out1_diff from=13.5u to=13.95u
-meas tran out1_settled avg out1_diff from=15.5u to=15.95u
-meas tran out1_max max out1_diff from=14u to=15.95u
-meas tran out1_min min out1_diff from=14u to=15.95u
-meas tran out2_before avg out2_diff from=13.5u to=13.95u
-meas tran out2_settled avg out2_diff from=15.5u to=15.95u
-meas tran out2_max max out2_diff from=14u to=15.95u
-meas tran out2_min min out2_diff from=14u to=15.95u
-let step1 = out1_settled - out1_before
-let step2 = out2_settled - out2_before
-let beyond1 = step1 gt 0 ? out1_max - out1_settled : out1_settled - out1_min
-let beyond2 = step2 gt 0 ? out2_max - out2_settled : out2_settled - out2_min
-let overshoot1_pct = 100*beyond1/abs(step1)
-let overshoot2_pct = 100*beyond2/abs(step2)
-
 if valid_at_search gt 0.5
   echo "step_mv = $&step_mv"
   echo "dout_14 = $&dout_14"
@@ -73,12 +54,11 @@ if valid_at_search gt 0.5
 end
 echo "settle1_uv = $&settle1_uv"
 echo "settle2_uv = $&settle2_uv"
-let trim_step1_mv = 1e3*step1
-let trim_step2_mv = 1e3*step2
-echo "trim_step1_mv = $&trim_step1_mv"
-echo "trim_step2_mv = $&trim_step2_mv"
-echo "overshoot1_pct = $&overshoot1_pct"
-echo "overshoot2_pct = $&overshoot2_pct"
+set step1_p = xana.xamp.out1p
+set step1_n = xana.xamp.out1n
+set step2_p = xana.amp_p
+set step2_n = xana.amp_n
 .endc
+.include $ROOT/benches/trim_overshoot.inc
 
 .end
