@@ -48,6 +48,14 @@ crossings: rtl layout
 	signoff sim crossings/devwakereceiver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		-j $(JOBS) --out $(CROSSINGS_OUT)
 
+# STOCK OPENROAD FLOW
+.PHONY: flow
+
+flow:
+	$(call need_tool,openroad)
+	$(call need_tool,yosys)
+	flow/run_flow.sh
+
 # TESTS AND SIGN-OFF
 test:
 	$(call need_tool,python3)

@@ -1,0 +1,24 @@
+set clock_period 1000
+set io_delay 200
+
+create_clock -name clk -period $clock_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [get_clocks clk]
+}
+
+# DERATES
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# INPUTS
+# en is asynchronous to clk in use. It is still given a delay against clk so that
+# its release is timed as recovery and removal at every flop it clears.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_input_delay -clock clk -max $io_delay [get_ports {en code[*]}]
+set_input_delay -clock clk -min 0 [get_ports {en code[*]}]
+
+# OUTPUTS
+set_load 0.02 [all_outputs]
+set_output_delay -clock clk -max $io_delay [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
