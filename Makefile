@@ -84,9 +84,39 @@ extract: $(CORE_GDS)
 	signoff extract signoff/wur_fgamp.toml wur_fgamp --out build/signoff/extract
 	signoff sim $(CONFIG) offset drift --corner $(CORNER) --out build/signoff/extract-$(CORNER)
 
-# NOT BUILT YET
-predict datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
+# MODEL
+# The model's parameters come from fresh runs of the block benches at CORNER, in a few minutes.
+predict:
+	$(need_corner)
+	@python3 -c 'import math, sys; sys.exit(not math.isfinite(float(sys.argv[1])))' '$(PIN)' 2>/dev/null || \
+		{ echo "make $@: PIN '$(PIN)' is not a number of dBm; use for example PIN=-44" >&2; exit 2; }
+	$(call need_tool,signoff)
+	$(MAKE) --no-print-directory rtl layout
+	python3 model/predict.py --pin=$(PIN) --corner $(CORNER)
+
+# DATASHEET
+# doc/values/ holds copies of the value tables of the last sign-off runs; make values renews them
+# after make check.
+RUN_VALUES := build/signoff/devwakereceiver/spec/values.csv
+CORE_RUN_VALUES := build/signoff/wur_fgamp/spec/values.csv
+DATASHEET_OUT ?= doc
+DATASHEET_VALUES ?= doc/values/devwakereceiver.csv
+DATASHEET_CORE_VALUES ?= doc/values/wur_fgamp.csv
+
+.PHONY: values
+
+datasheet:
+	$(call need_tool,python3)
+	@python3 -c "import matplotlib" 2>/dev/null || { echo "make $@: python3 has no matplotlib" >&2; exit 1; }
+	python3 doc/datasheet.py --values $(DATASHEET_VALUES) --core-values $(DATASHEET_CORE_VALUES) \
+		--out $(DATASHEET_OUT)
+
+values:
+	@test -f $(RUN_VALUES) -a -f $(CORE_RUN_VALUES) || \
+		{ echo "make $@: no value tables under build/signoff; run make check first" >&2; exit 1; }
+	mkdir -p doc/values
+	{ echo "# copied from $(RUN_VALUES) by make values"; cat $(RUN_VALUES); } > doc/values/devwakereceiver.csv
+	{ echo "# copied from $(CORE_RUN_VALUES) by make values"; cat $(CORE_RUN_VALUES); } > doc/values/wur_fgamp.csv
 
 # COSIM IMAGE
 $(BUILD):

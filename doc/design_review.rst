@@ -205,8 +205,13 @@ only) and every other block on the schematic, unless a line says otherwise.
      - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone
        puts the square-law trip power 1.3 dB from the circuit's.
      - Decides the model's agreement
-     - None yet: the single-bit trip runs belong to the model, which is not built.
-     - Listed as open (``chain_detector_level``).
+     - The single-bit trip runs of ``model`` set ``xtrtol`` to 7 with the detector bench's
+       115 ps tick while the carrier is on. They read within 1.2% of the detector driving the
+       amplifier in hold at that step (0.990 at typ, 0.988 at slow). The detector bench's 2 pF
+       load reads 6 to 7% above the receiver's own level (ratios 0.928 and 0.933, printed), so
+       the model takes the loaded level.
+     - ``trip_detector_level`` (``model.trip_level_ratio``, 0.97 to 1.03 at typ and slow), and
+       ``detector_level_loaded``.
    * - L1
      - Drawn core, typ: ``r2`` ran 5 um above the trim array's signal bus with no twin near
        ``fg1n``, 0.08 fF more onto ``fg1p``; +0.054 mV of residual offset with no mismatch.

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import bench_figures
+import wur_model
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/devwakereceiver.toml"
+LIMITS = ROOT / "signoff" / "devwakereceiver.limits.toml"
+BENCHES = ["detector_loaded", "threshold", "amplifier", "noise", "offset", "drift"]
+JOBS = 2
+
+
+def corner_names():
+    with open(LIMITS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def power(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"PIN '{text}' is not a number of dBm (for example PIN=-44)") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"PIN '{text}' is not a finite number of dBm")
+    return value
+
+
+def simulate(corner, out):
+    """Fresh runs of the parameter benches at the corner, without mismatch."""
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0",
+               "--out", str(out), "-j", str(JOBS)]
+    log = out.parent / f"{out.name}.log"
+    print(f"running {' '.join(command)} (log in {log.relative_to(ROOT)})", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ValueError(f"signoff sim returned {result.returncode}; see {log}")
+
+
+def read_runs(runs, corner):
+    """Figures of each bench's run at the corner itself, not at its supply or temperature variants."""
+    figures = {}
+    for bench in BENCHES:
+        folder = runs / "spec" / bench / corner
+        log = folder / ("post.log" if bench == "noise" else "run.log")
+        figures[bench] = bench_figures.read_figures(log, bench_figures.bench_names(bench))
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="bit error rate and trip power of the model at one input power")
+    parser.add_argument("--pin", type=power, required=True, help="input power in dBm, available from 50 ohm")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--code", type=int, default=wur_model.BENCH_CODE, help="threshold code (pin code 8)")
+    parser.add_argument("--runs", type=Path, help="read an earlier signoff sim folder instead of simulating")
+    args = parser.parse_args(argv[1:])
+    corners = corner_names()
+    if args.corner not in corners:
+        parser.error(f"unknown corner '{args.corner}'; use one of: {' '.join(corners)}")
+    if not 0 <= args.code < wur_model.CODES:
+        parser.error(f"code {args.code} is not one of 0 to {wur_model.CODES - 1}")
+
+    try:
+        runs = args.runs
+        if runs is None:
+            runs = ROOT / "build" / "signoff" / f"predict-{args.corner}"
+            runs.parent.mkdir(parents=True, exist_ok=True)
+            simulate(args.corner, runs)
+        p = bench_figures.parameters(read_runs(runs, args.corner))
+        ber = wur_model.bit_error_rate(p, args.pin, args.code)
+        trip = wur_model.trip_power_dbm(p, args.code)
+    except ValueError as error:
+        print(f"predict: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model at {args.corner}, from the block benches in {runs} (extracted core, other blocks schematic)")
+    print(f"  detector level at -40 dBm  {p.detector_level_mv:.4g} mV")
+    print(f"  threshold step             {p.step_mv:.4g} mV")
+    print(f"  mean offset                {p.offset_mean_mv:.4g} mV")
+    print(f"  drift                      {p.drift_mv:.4g} mV")
+    print(f"  gain, bandwidth            {p.gain:.4g}, {p.bandwidth_khz:.4g} kHz (settled {p.settled:.5f})")
+    print(f"  noise sigma (estimate)     {1e3 * p.noise_sigma_mv:.4g} uV")
+    print(f"pin_dbm = {args.pin:g}")
+    print(f"code = {args.code}")
+    print(f"level_mv = {wur_model.detector_level_mv(p, args.pin):.4g}")
+    print(f"bit_error_rate = {ber:.3g}" + (" (below the range of a double)" if ber == 0 else ""))
+    print(f"trip_power_dbm = {trip:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -83,3 +83,11 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 **Offset samples lost to 'timestep too small'.** Each of three CI runs lost one of its 90 `offset` samples to 'timestep too small' a few nanoseconds after a clock edge, at a comparator decision (slow sample 20 at 16.007 us, slow sample 14 at 24.005 us, fast sample 4 at 22.003 us). The failing decks repeat exactly, and `set ngdebug` shows a NaN node at every retry. The first came at a resume on the edge at which `valid` rises, so the search now resumes in the clock's high phase like every other stop. Moving the d_cosim view's kit buffers from the switched rail to `vdd` did not cure it (the third stop came after that). The offset and threshold decks now take gmin=1e-15, as the comparator benches already did for stops at the clock edge, and 180 offset samples (two seeds, three corners) and the threshold bench at every corner then ran without a stop. The three failing decks pass with it.
 
 **Stability bench after the core was drawn.** Once `wur_trim` was drawn inside `wur_fgamp` and no longer a cell of its own, `stability` stopped with 'unknown subckt wur_trim', because the bench builds the stages from their subcircuits to break the loop at the Cf plates. It now includes the trim array's schematic, so `stability` runs on the schematic stages without wire estimates.
+
+## Model
+
+**Trip runs at the XSPICE trtol.** The first single-bit trip runs of the `model` bench (typ) set no `xtrtol`, so ngspice took trtol 1 because of the d_cosim sequencer, and each had run 7 minutes without finishing when it was stopped. The trip deck now sets `xtrtol` to 7, the trtol at which the `detector` bench runs, and keeps that bench's 115 ps tick while the carrier is on. One trip run then takes about 10 minutes at typ. At -40 dBm and typ (extracted core) a 58 ps tick read the level 0.1% higher (7.760 against 7.750 mV) and trtol 1 read it 1.9% higher (7.897 mV, in 16 minutes).
+
+**Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in the `detector` bench (0.928), and the finer steps above moved it by at most 2%, so the step was not the cause. The `detector` bench loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into the floating gate, whose own capacitance at 868 MHz is only a few hundred femtofarads, so more carrier stays on the follower's source and less on its gate-source voltage. A copy of the `detector` bench with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`, `benches/model_detector.sp`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`), with the `detector` bench's level printed beside it. The `detector` rows still use their own bench, so their levels are about 6% above what the receiver gets.
+
+**Hold paths of 1e9 H in a transient.** The first `detector_loaded` deck held the amplifier in hold as the AC benches do, with 1e9 H from each output to its floating gate. At slow it stopped with 'timestep too small' at `ib_amp` on the carrier's first steps, and a measure past the stop read 0, so the deck printed a level of 6e-8 mV. The stages are now held by their own resets, opened in the receiver's order before the carrier starts, and the level needs the run's last point past its window. At typ both forms read 7.830 mV.
