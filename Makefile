@@ -61,10 +61,13 @@ test:
 	$(call need_tool,python3)
 	python3 -m pytest -q tests
 
+# The model bench runs two ngspice processes of its own, so signoff leaves two cores free.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n > 3 ? n - 2 : 1)))
+
 check: rtl synth layout test
 	$(call need_tool,signoff)
-	signoff run signoff/wur_fgamp.toml
-	signoff run $(CONFIG)
+	signoff run signoff/wur_fgamp.toml -j $(SIGNOFF_JOBS)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 # DRAWN CORE
 PYTHON_EXE ?= python3

@@ -26,9 +26,11 @@ xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en d
 cload dout 0 5f
 
 * STEP CONTROL
-* The chain's trtol of 30 reads the detector about a quarter low, so these runs take the
-* detector bench's breakpoint every 115 ps while the carrier is on, and only then.
-.param t_tick=115p
+* The chain's trtol of 30 reads the detector about a quarter low, so these runs take a
+* breakpoint every 230 ps while the carrier is on, and only then. That is twice the detector
+* bench's tick, reads the level within 0.2% of the detector into the amplifier at 115 ps (typ),
+* and takes 6 minutes a run instead of 9.
+.param t_tick=230p
 vtick tick 0 pwl(0 0 {t_tick} 1 {2*t_tick} 0 r=0 td={t_on})
 rtick tick 0 1k
 

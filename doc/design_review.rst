@@ -205,9 +205,10 @@ only) and every other block on the schematic, unless a line says otherwise.
      - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone
        puts the square-law trip power 1.3 dB from the circuit's.
      - Decides the model's agreement
-     - The single-bit trip runs of ``model`` set ``xtrtol`` to 7 with the detector bench's
-       115 ps tick while the carrier is on. They read within 1.2% of the detector driving the
-       amplifier in hold at that step (0.990 at typ, 0.988 at slow). The detector bench's 2 pF
+     - The single-bit trip runs of ``model`` set ``xtrtol`` to 7 with a 230 ps tick while the
+       carrier is on, twice the detector bench's. At the detector bench's 115 ps they read
+       within 1.2% of the detector driving the amplifier in hold at that step (0.990 at typ,
+       0.988 at slow), and at 230 ps 1.2% higher (7.841 against 7.750 mV at typ). The detector bench's 2 pF
        load reads 6 to 7% above the receiver's own level (ratios 0.928 and 0.933, printed), so
        the model takes the loaded level.
      - ``trip_detector_level`` (``model.trip_level_ratio``, 0.97 to 1.03 at typ and slow), and

@@ -91,3 +91,5 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 **Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in the `detector` bench (0.928), and the finer steps above moved it by at most 2%, so the step was not the cause. The `detector` bench loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into the floating gate, whose own capacitance at 868 MHz is only a few hundred femtofarads, so more carrier stays on the follower's source and less on its gate-source voltage. A copy of the `detector` bench with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`, `benches/model_detector.sp`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`), with the `detector` bench's level printed beside it. The `detector` rows still use their own bench, so their levels are about 6% above what the receiver gets.
 
 **Hold paths of 1e9 H in a transient.** The first `detector_loaded` deck held the amplifier in hold as the AC benches do, with 1e9 H from each output to its floating gate. At slow it stopped with 'timestep too small' at `ib_amp` on the carrier's first steps, and a measure past the stop read 0, so the deck printed a level of 6e-8 mV. The stages are now held by their own resets, opened in the receiver's order before the carrier starts, and the level needs the run's last point past its window. At typ both forms read 7.830 mV.
+
+**Trip runs and CI time.** In the first whole CI run the two trip runs of each `model` run took 15 minutes beside the other benches, and `current` ran past its 10-minute limit at typ, with CI at 36 minutes. Without the carrier the trip deck reaches the bit in 21 s, so almost all of its time is the 115 ps tick. At 230 ps one trip run took 364 s alone at typ and read 7.841 mV against 7.750 mV (margin 6.35 against 6.26 mV), so the trip deck now takes that tick, `make check` leaves two cores free for the model's own processes, and `current` may run 20 minutes.
