@@ -211,8 +211,9 @@ only) and every other block on the schematic, unless a line says otherwise.
        0.988 at slow), and at 230 ps 1.2% higher (7.841 against 7.750 mV at typ). The detector bench's 2 pF
        load reads 6 to 7% above the receiver's own level (ratios 0.928 and 0.933, printed), so
        the model takes the loaded level.
-     - ``trip_detector_level`` (``model.trip_level_ratio``, 0.97 to 1.03 at typ and slow), and
-       ``detector_level_loaded``.
+     - ``trip_detector_level`` (``model.trip_level_ratio``, 0.97 to 1.03 at typ and slow):
+       1.0014 and 0.9996 in the last CI run at 230 ps; ``detector_level_loaded`` (7.83, 9.82 and
+       6.59 mV); ``model_agreement`` +0.28 dB at typ and +0.53 dB at slow.
    * - L1
      - Drawn core, typ: ``r2`` ran 5 um above the trim array's signal bus with no twin near
        ``fg1n``, 0.08 fF more onto ``fg1p``; +0.054 mV of residual offset with no mismatch.

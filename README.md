@@ -19,54 +19,62 @@ low) rests at 0 V while it is reset or unpowered.
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its
+bench and netlist, the model's parameters and its plots. `make datasheet` writes it from the
+value tables of the last CI run (copied into `doc/values/` by `make values`) and from the model.
+
 The amplifier core (`wur_fgamp` with its trim array) is drawn by `layout/wur_fgamp.py` and
 extracted with capacitance only. Every bench that contains the core simulates that extracted
 netlist, with the other blocks as transistor schematics with estimated wire loads (they are not
 drawn), so those figures are marked "extracted core". `stability` breaks each loop at its Cf
 plate, which the drawn core closes inside, so it runs on the schematic stages. signoff prints
 every row of the models configuration "on the schematic" because undrawn blocks are in each
-bench. Each figure names the `signoff sim` bench that printed it.
+bench. The main rows of the specification, from the CI run of `signoff run
+signoff/devwakereceiver.toml`, with the bench that printed each:
 
 | Row | Limit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Chain bit errors, wake from power-down then 0, 1, 0, 1 at -40 dBm | 0 | 0 | 0 | 0 | `chain` | extracted core |
 | Wake-up, `en` to the first decision after which all are right | at most 20 us | 15.0 us | 15.0 us | 15.0 us | `chain` | extracted core |
 | Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.083 / 0.099 mV | -0.074 / 0.086 mV | -0.094 / 0.114 mV | `offset` | extracted core |
-| Offset before auto-zero, 30 samples (printed only) | none | -10.1 / 9.6 mV | -10.2 / 9.6 mV | -10.0 / 9.5 mV | `offset` | extracted core |
 | Drift over 100 us, worst of 10 samples | within 0.4 mV | | | -0.058 mV | `drift` | extracted core |
 | Active current, with the kit-cell sequencer's clocked current | at most 26 uA | 12.17 uA | | | `current` | extracted core |
-| Power-down current, average over the 100 us after `en` falls (settled) | at most 150 nA | | | 56.1 nA (38.1 nA) | `standby` | extracted core |
-| Noise sigma at a decision (estimate from .noise and kT/C) | at most 80 uV | 67.6 uV | 57.9 uV | 78.2 uV | `noise` | extracted core |
+| Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 56.1 nA | `standby` | extracted core |
 | Phase margin, stage 1 / stage 2 | at least 60 deg | 130 / 116 deg | 127 / 115 deg | 133 / 118 deg | `stability` | schematic stages |
-| Detector level at -40 dBm, tuned / +10% / -10% node capacitance | at least 3 mV | 8.3 / 5.9 / 6.3 mV | 10.4 / 7.4 / 7.8 mV | 7.0 / 4.9 / 5.3 mV | `detector` | schematic |
-| Amplifier gain at 125 kHz | 80 to 120 | 95.4 | 103.1 | 87.7 | `amplifier` | extracted core |
-| Amplifier bandwidth | 400 to 800 kHz | 517 kHz | 527 kHz | 521 kHz | `amplifier` | extracted core |
-| Threshold at code 8 (input-referred trip point) | 1.4 to 1.8 mV | 1.618 mV | 1.705 mV | 1.509 mV | `threshold` | extracted core |
-| `dout` at +1.4 mV / +1.8 mV, code 8 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | `threshold` | extracted core |
-| Comparator decision time, 1 mV input | at most 200 ns | 5.9 ns | 8.7 ns | 4.8 ns | `comparator` | schematic |
-| Comparator offset, 30 samples, 0.12 V / 0.45 V common mode | within 15 mV | 6.2 / 9.0 mV | | | `comparator_offset` | schematic |
+| Model trip power minus transistor trip power, code 8 | within 1.0 dB | +0.28 dB | +0.53 dB | | `model` | model against extracted core |
+| Model sensitivity at a bit error rate of 1e-3, half-signal code (stretch) | at most -46 dBm | | -51.5 dBm at 85 C | | `model` | model |
+| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | `sequencer` | RTL |
+| Route violations; worst setup and hold slack, slow and fast Liberty with 5% derate | 0; at least 0 ns | 0; setup 598.8 / 599.4 ns, hold 0.384 / 0.102 ns (slow / fast) | | | `flow` | routed layout |
 
-All figures come from one CI run of `signoff run signoff/devwakereceiver.toml` (its value table)
-on a clean clone. For sampled rows the two ends of mean plus or minus 3 sigma are given. The
-crossings, rows of their own at the locked corners
-(`noise_sigma_fast_low_supply` 78.1 uV, `amp_gain_fast_low_supply` 87.5,
-`amp_bandwidth_slow_hot` 439 kHz, `threshold_above_slow_hot`), are in `doc/crossings.md`.
+For sampled rows the two ends of mean plus or minus 3 sigma are given. The project's own rows
+(detector, noise, gain and bandwidth, threshold, reset settling, comparator) and the crossings'
+rows are in the datasheet; the crossings themselves are in `doc/crossings.md`.
+
+The model's trip power comes from the block benches at the same corner; the transistors' comes
+from single-bit chain runs at -40 and -46 dBm, whose input-referred margin at stage 1's output
+is interpolated by square law. Those runs read the detector level within
+0.2% (ratio 1.0014 at typ, 0.9996 at slow) of the detector driving the amplifier in hold at the detector bench's step. The
+detector bench's own 2 pF load reads about 6% higher than that, so the model takes the loaded
+level.
 
 The drawn core alone is signed off by `signoff run signoff/wur_fgamp.toml` (kind analog): zero
 DRC errors, an LVS match of 132 devices and 15 ports, 1.56 pF of extracted wiring and
-28,883 um2. On the extracted core, with its bias mirrors and the comparator's input devices as
-plain kit devices in `benches/amplifier_core.sp`, the bandwidth is 531, 541 and 537 kHz and the
-gain 95.5, 103.2 and 87.9 at typ, slow and fast. Its planted fault (a trim bus on the wrong
-floating gate) fails LVS.
+28,883 um2. Its planted fault (a trim bus on the wrong floating gate) fails LVS.
 
 ![Drawn amplifier core](doc/wur_fgamp_layout.png)
+
+Four faults are planted, each a patch that signoff applies to a copy, and each is caught in the
+CI run: the supply header driven by the wrong polarity (fails `powerdown_current`), the trim
+mirror at half its width (fails `threshold_step`, a figure of the model), the trim bus drawn
+onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (fails
+`sequencer_bench`).
 
 `make chain-long CORNER=typ` (16 bits, 0101100111010010 from `valid`) decoded every bit with
 `wakeup_us` 15.0 on the earlier, fully schematic circuit. It has not been run since the core was
 drawn, nor at slow or fast.
 
-The model, the sequencer's own bench and flow, and the datasheet are not built yet. The rows
-still open, with their reasons, are listed in `signoff/pending`, which CI prints.
+The rows still open, with their reasons and figures, are listed in `signoff/pending`, which CI
+prints.
 
 ## Sign-off
 
@@ -77,12 +85,13 @@ pending list.
 
 ## Set-up
 
-On a fresh machine with the tools of the chip machine (ngspice 45, Icarus Verilog, Yosys, the
-IHP SG13G2 kit under `PDK_ROOT` and `signoff`), two commands are enough:
+On a fresh machine with the tools of the chip machine (ngspice 45, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts in `FLOW_HOME`, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and
+`signoff`), two commands are enough:
 
 ```
 make chain CORNER=typ     # the whole receiver on transistors at one corner, prints bit_errors and wakeup_us
-.ci/run                   # installs pytest, builds from source and the layout, runs the tests and signoff run
+.ci/run                   # installs pytest, cocotb and matplotlib, builds from source and the layout, runs the tests, signoff run and the datasheet
 ```
 
 The test command is `make check`.
@@ -97,7 +106,10 @@ The test command is `make check`.
 | `make crossings` | each block's shortest bench at the five corner crossings, outside CI (`doc/crossings.md`) |
 | `make check` | builds the sequencer image, the kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
 | `make rtl`, `make synth` | the Icarus image for d_cosim and the kit-cell netlist |
-| `make predict`, `datasheet` | not built yet; they stop with a message |
+| `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |
+| `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate (needs `FLOW_HOME`; about 70 s on two threads) |
+| `make values` | copies the value tables of the last `make check` into `doc/values/` |
+| `make datasheet` | writes `doc/datasheet.md` and `doc/plots/` from `doc/values/` and the model (needs matplotlib) |
 
 ## Bench run times
 
@@ -105,20 +117,25 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 
 | Bench | One run | Note |
 |---|---|---|
-| `chain` | 5.8 to 6.0 min | one run a corner |
-| `current` | 4.1 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
-| `standby` | 100 to 114 s | one run a corner |
-| `detector` | 70 to 85 s | three copies of the match in one run |
-| `drift` | 29 to 41 s a sample | 10 samples at fast |
-| `comparator_offset` | 21 to 26 s a sample | 30 samples at typ |
-| `offset` | 17 to 27 s a sample | 30 samples a corner |
-| `threshold` | 23 to 25 s | |
-| `comparator` | 20 to 21 s | |
-| `noise`, `bias`, `amplifier`, `stability` | 3 s or less | |
+| `model` | 6.0 min | typ and slow, its block benches and two single-bit chain runs on two processes; 98 s at slow and 85 C, which runs no chain |
+| `chain` | 4.9 to 5.1 min | one run a corner |
+| `current` | 3.7 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
+| `detector_loaded` | 113 to 126 s | the detector driving the amplifier in hold |
+| `standby` | 81 to 97 s | one run a corner |
+| `flow` | 80 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |
+| `detector` | 60 to 66 s | three copies of the match in one run |
+| `drift` | 27 to 32 s a sample | 10 samples at fast |
+| `comparator_offset` | 23 to 37 s a sample | 30 samples at typ |
+| `offset` | 16 to 23 s a sample | 30 samples a corner |
+| `threshold` | 20 to 24 s | |
+| `comparator` | 21 to 32 s | |
+| `noise`, `bias`, `amplifier`, `stability`, `sequencer` | 2 s or less | |
 | `sequencer_wake` | about 15 min | outside CI (no row uses it); steps held to 0.25 ns; stops at slow |
 | `chain_long` | 22 min | typ, 16 bits, a make target outside CI, run before the core was drawn |
 
-The whole `.ci/run` took 12.1 minutes on 8 cores, of which 20 s for the drawn core's own configuration.
+The whole `.ci/run` took 17.4 minutes on 8 cores (`signoff run` with six jobs): 16.0 minutes
+for the rows of `signoff/devwakereceiver.toml`, 59 s for its three planted faults and 12 s of checks on
+the drawn core's own configuration.
 
 ## Documents
 

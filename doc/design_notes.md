@@ -92,4 +92,4 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 
 **Hold paths of 1e9 H in a transient.** The first `detector_loaded` deck held the amplifier in hold as the AC benches do, with 1e9 H from each output to its floating gate. At slow it stopped with 'timestep too small' at `ib_amp` on the carrier's first steps, and a measure past the stop read 0, so the deck printed a level of 6e-8 mV. The stages are now held by their own resets, opened in the receiver's order before the carrier starts, and the level needs the run's last point past its window. At typ both forms read 7.830 mV.
 
-**Trip runs and CI time.** In the first whole CI run the two trip runs of each `model` run took 15 minutes beside the other benches, and `current` ran past its 10-minute limit at typ, with CI at 36 minutes. Without the carrier the trip deck reaches the bit in 21 s, so almost all of its time is the 115 ps tick. At 230 ps one trip run took 364 s alone at typ and read 7.841 mV against 7.750 mV (margin 6.35 against 6.26 mV), so the trip deck now takes that tick, `make check` leaves two cores free for the model's own processes, and `current` may run 20 minutes.
+**Trip runs and CI time.** In the first whole CI run the two trip runs of each `model` run took 15 minutes beside the other benches, and `current` ran past its 10-minute limit at typ, with CI at 36 minutes. Without the carrier the trip deck reaches the bit in 21 s, so almost all of its time is the 115 ps tick. At 230 ps one trip run took 364 s alone at typ and read 7.841 mV against 7.750 mV (margin 6.35 against 6.26 mV), so the trip deck now takes that tick, `make check` leaves two cores free for the model's own processes, and `current` may run 20 minutes. In the next whole CI run (clean clone, 8 cores) `model` took 6.0 minutes at typ and at slow, `current` 3.7 minutes, and all of `.ci/run` 17.4 minutes.
