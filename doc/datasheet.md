@@ -179,4 +179,4 @@ These rows of `signoff/pending` are not met or not built, with their reasons:
 - `sequencer_wake`: the kit-cell sequencer awake on its switched rail completes with steps held to 0.25 ns at typ and fast (wake-up at 2, 10, 11, 12 and 14 us, rail discharged to 0.2 mV), but ngspice stops at 23.0 us at slow as en falls, for the cause in sequencer_soft_rail; standby therefore starts the kit cells awake from .ic and never clocks them on the rail
 - `crossing_threshold_ff_wcs`: make crossings: at ff devices with wcs passives, 1.32 V and 85 C the code-8 threshold is 1.805 mV against at most 1.8 mV and +1.8 mV reads dout low; no locked corner pairs fast devices with wcs passives, and the window is almost all taken by the rppd and cap_cmim spread (1.43 to 1.81 mV over the crossings)
 - `stability_schematic_stages`: the stability bench breaks each loop at its Cf plate, which the drawn core closes inside, so both phase-margin rows run on the schematic stages without wiring capacitance; the extracted core's amplifier rows and the trim step's overshoot (under 1% everywhere) are the checks on the drawn loops
-- `model_offset_sigma`: the model bench runs the offset deck once without mismatch, which gives the mean offset that both of its figures use; it gives the model no offset sigma, since 30 samples at about 33 s each would add about 8 minutes on two processes; the datasheet takes the sigma from the offset rows
+- `model_offset_sigma`: the model bench and make predict run the offset and drift decks once without mismatch, which gives the mean offset and a drift with no differential part (0.0007 mV at slow against 0.058 mV over the 10 drift samples at fast); they give the model no offset sigma, since 30 samples at about 33 s each would add about 8 minutes on two processes; the datasheet takes the sigma and the drift bound from the offset and drift rows
