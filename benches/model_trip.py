@@ -1,13 +1,13 @@
 import math
+import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from wur_model import dbm_to_nw, nw_to_dbm  # noqa: E402
 
 HIGH_DBM = -40.0
 LOW_DBM = -46.0
-
-
-def dbm_to_nw(power_dbm):
-    return 1e6 * 10.0 ** (power_dbm / 10.0)
 
 
 def input_margin_mv(out1_swing_mv, stage1_gain):
@@ -23,8 +23,7 @@ def square_law_trip_dbm(margin_high_mv, margin_low_mv, high_dbm=HIGH_DBM, low_db
     """Power at which the margin crosses zero, on a straight line in power through two runs.
 
     Square law makes the detector level, and so the margin, linear in input power."""
-    values = np.array([margin_high_mv, margin_low_mv, high_dbm, low_dbm], dtype=float)
-    if not np.all(np.isfinite(values)):
+    if not all(math.isfinite(value) for value in (margin_high_mv, margin_low_mv, high_dbm, low_dbm)):
         raise ValueError("a margin or power is not a finite number")
     if high_dbm <= low_dbm:
         raise ValueError(f"the high run ({high_dbm} dBm) must be above the low run ({low_dbm} dBm)")
@@ -36,4 +35,4 @@ def square_law_trip_dbm(margin_high_mv, margin_low_mv, high_dbm=HIGH_DBM, low_db
     trip_nw = high_nw - margin_high_mv / slope
     if trip_nw <= 0:
         raise ValueError(f"the margins put the trip at {trip_nw:.4g} nW")
-    return 10.0 * math.log10(trip_nw * 1e-6)
+    return nw_to_dbm(trip_nw)
