@@ -1,4 +1,5 @@
 CONFIG := signoff/devwakereceiver.toml
+LONG_CONFIG := long/devwakereceiver.toml
 CORNER ?= typ
 CORNERS := typ slow fast
 BUILD := build/rtl
@@ -7,7 +8,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_RTL := rtl/wur_sequencer.sv
 COSIM_RTL := $(SEQUENCER_RTL) rtl/wur_sequencer_cosim.sv
 
-.PHONY: all chain chain-long mismatch check test rtl synth layout extract predict datasheet clean
+.PHONY: all chain chain-long sequencer-wake mismatch check test rtl synth layout extract predict datasheet clean
 
 all: rtl synth
 
@@ -25,10 +26,17 @@ chain: rtl layout
 	$(call need_tool,signoff)
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
+# LONG RECORDS
+# Outside CI; each run's result goes into the design notes, failures too.
 chain-long: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
-	signoff sim $(CONFIG) chain_long --corner $(CORNER)
+	signoff sim $(LONG_CONFIG) chain_long --corner $(CORNER) --out build/signoff/chain-long-$(CORNER)
+
+sequencer-wake: synth
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(LONG_CONFIG) sequencer_wake --corner $(CORNER) --out build/signoff/sequencer-wake-$(CORNER)
 
 mismatch: rtl layout
 	$(need_corner)
@@ -39,7 +47,7 @@ mismatch: rtl layout
 # Outside CI, which runs every configuration in signoff/ whole; results go to doc/crossings.md.
 .PHONY: crossings
 CROSSINGS := ff_lv_hot,ss_lv_hot,ff_hv_cold,ss_bcs_cold,ff_wcs_hot
-CROSSING_BENCHES := bias detector amplifier stability threshold comparator noise
+CROSSING_BENCHES := bias detector amplifier stability threshold comparator noise seqsupply standby
 CROSSINGS_OUT ?= build/signoff/crossings
 JOBS ?= 2
 

@@ -1,0 +1,137 @@
+wur sequencer supply switch from power-down through one wake-up and back, code 8
+
+.param ten=1u toff=18u tstop=28u
+.csparam ten={ten} toff={toff} tstop={tstop} supply={vdd}
+.option method=gear reltol=1e-4
+.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/build/rtl/wur_sequencer_cells.sp
+
+vdd vdd 0 {vdd}
+
+* TIMER
+* en rises at ten and falls at toff; the clock's first rising edge is 1 us after en rises,
+* and it stops low before en falls
+ven_src en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 {toff} 0 {toff+1n} {vdd})
+xen_drive en en_b vdd 0 sg13g2_inv_1
+vtick tick 0 pulse(0 1 {ten+1u-0.5n} 1n 1n 0.5u 1u)
+vgate gate 0 pwl(0 1 {toff-0.2u} 1 {toff-0.2u+1n} 0)
+bclk_src clk_b 0 v={vdd}*(1-v(tick)*v(gate))
+xclk_drive clk clk_b vdd 0 sg13g2_inv_1
+
+* CODE PINS
+xcode0 code0 vdd 0 sg13g2_tielo
+xcode1 code1 vdd 0 sg13g2_tielo
+xcode2 code2 vdd 0 sg13g2_tielo
+xcode3 code3 vdd 0 sg13g2_tiehi
+
+* SWITCH AND SEQUENCER
+xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+
+* KIT-CELL LOAD
+* The synthesised netlist loads the rail with its own capacitance and leakage. It is held in
+* reset with its clock low, because on a solved rail ngspice stops with a NaN node when these
+* cells leave reset; the d_cosim view does the sequencing.
+xcells vdd_seq 0 0 0 code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
++ cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
+
+* BLOCK INPUTS
+xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1
+xload_rst1 rst1_b rst1_n vdd 0 sg13g2_inv_1
+xload_rst2 rst2_b rst2_n vdd 0 sg13g2_inv_1
+xload_trim0 trim0_b trim0 vdd 0 sg13g2_inv_1
+xload_trim1 trim1_b trim1 vdd 0 sg13g2_inv_1
+xload_trim2 trim2_b trim2 vdd 0 sg13g2_inv_1
+xload_trim3 trim3_b trim3 vdd 0 sg13g2_inv_1
+xload_comp_en comp_en_b comp_en vdd 0 sg13g2_inv_1
+xload_valid valid_b valid vdd 0 sg13g2_inv_1
+
+.control
+save en clk vdd_seq en_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
+tran 10n $&tstop
+
+* Every figure needs the run's last point past its window, because a meas over a window
+* that the run never reached can read 0 without failing.
+let t_last = time[length(time) - 1]
+let finished = t_last gt tstop - 1n
+let half = supply/2
+let high = 0.9*supply
+let t_edge = ten + 1u
+
+* RAIL AND RESET AT WAKE-UP
+let t_up = -1
+let t_seq = -1
+meas tran t_up trig v(en) val=half rise=1 targ v(vdd_seq) val=high rise=1
+meas tran t_seq trig v(en) val=half rise=1 targ v(en_seq) val=half rise=1
+if (t_up gt 0) and (t_seq gt 0) and finished
+  let vdd_seq_up_ns = 1e9*t_up
+  let en_seq_ns = 1e9*t_seq
+  let reset_after_rail_ns = 1e9*(t_seq - t_up)
+  echo "vdd_seq_up_ns = $&vdd_seq_up_ns"
+  echo "en_seq_ns = $&en_seq_ns"
+  echo "reset_after_rail_ns = $&reset_after_rail_ns"
+end
+
+* OUTPUTS WHILE THE RAIL RISES
+let outputs_rise = -1
+let missing = 0
+foreach output bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
+  let level = -1
+  meas tran level max v($output) from=$&ten to=$&t_edge
+  if level lt -0.5
+    let missing = 1
+  end
+  if level gt outputs_rise
+    let outputs_rise = level
+  end
+end
+if (missing eq 0) and finished
+  let outputs_wake_mv = 1e3*outputs_rise
+  echo "outputs_wake_mv = $&outputs_wake_mv"
+end
+
+* AWAKE BEFORE EN FALLS
+let t_awake = toff - 0.5u
+let t_valid = -1
+let valid_at = 0
+meas tran t_valid trig v(en) val=half rise=1 targ v(valid) val=half rise=1
+meas tran valid_at find v(valid) at=$&t_awake
+if (t_valid gt 0) and finished
+  let valid_us = 1e6*t_valid
+  let awake = valid_at gt half
+  echo "valid_us = $&valid_us"
+  echo "awake = $&awake"
+end
+
+* OUTPUTS AND RAIL AFTER EN FALLS
+let t_quiet = toff + 1u
+let outputs_fall = -1
+let missing = 0
+foreach output bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
+  let level = -1
+  meas tran level max v($output) from=$&t_quiet to=$&tstop
+  if level lt -0.5
+    let missing = 1
+  end
+  if level gt outputs_fall
+    let outputs_fall = level
+  end
+end
+if (missing eq 0) and finished
+  let outputs_off_mv = 1e3*outputs_fall
+  echo "outputs_off_mv = $&outputs_off_mv"
+end
+
+let t_off = -1
+let rail_end = -1
+meas tran t_off trig v(en) val=half fall=1 targ v(en_seq) val=half fall=1
+meas tran rail_end find v(vdd_seq) at=$&tstop
+if (t_off gt 0) and (rail_end gt -1) and finished
+  let en_seq_off_ns = 1e9*t_off
+  let vdd_seq_off_mv = 1e3*rail_end
+  echo "en_seq_off_ns = $&en_seq_off_ns"
+  echo "vdd_seq_off_mv = $&vdd_seq_off_mv"
+end
+.endc
+
+.end
