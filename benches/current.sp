@@ -8,8 +8,7 @@ wur active supply current, awake without carrier
 .include $ROOT/ip/wur_analog.sp
 
 * RECEIVER
-* The d_cosim view drives the blocks from the switched rail, so the header, its rail and its
-* power-up reset are real. Its buffers stand in for the sequencer's output stage only.
+* d_cosim view on the switched rail; its kit buffers stand in for the output stage only
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
 xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
@@ -17,12 +16,9 @@ xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en d
 cload dout 0 5f
 
 * CLOCKED SEQUENCER
-* The synthesised kit cells run beside it on a supply of their own, with their reset on the
-* real en_seq, and their current is added to the macro's. Their share of the header's drop is
-* not simulated. Their clock comes from its own kit inverter on the clock source, because
-* with the clock pin shared with the comparator ngspice stopped with NaN at a clock edge even
-* with the step held to 1 ns. Each output drives one dummy input on the bench supply, as it
-* would drive a block's own inverter.
+* The kit cells sit on an ideal supply of their own, because clocked on a solved rail they stop
+* ngspice with a NaN node; their share of the header's drop is therefore missing. A clock pin
+* shared with the comparator stopped it too, so they take their own clock inverter.
 vcells vdd_cells 0 {vdd}
 xcell_clock cell_clk clk_b vdd_drive 0 sg13g2_inv_1
 xcells vdd_cells 0 cell_clk en_seq code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
@@ -40,14 +36,11 @@ xdummy_valid dummy_valid cell_valid vdd_drive 0 sg13g2_inv_1
 .control
 set xtrtol=7
 save vdd#branch viref#branch vcells#branch valid cell_valid
-* The step is held to 1 ns, which costs about four minutes, because with 10 ns steps ngspice
-* stopped with a NaN node at a clock edge of the kit cells.
-tran 10n 25u 0 1n
+tran 10n 25u 0 1n     ; 1 ns step: at 10 ns a kit-cell clock edge gives a NaN node
 
 * SUPPLY CURRENT
-* the macro's supply, the reference pin and the kit-cell sequencer, over 8 us from the first
-* edge after valid; each average starts at 1 kA, which no run gives, so a failed meas prints
-* nothing, and a run that stopped early prints nothing either
+* Each average starts at 1 kA, which no run gives, so a failed meas or a run that stopped early
+* prints nothing.
 let valid_at = 0
 let cell_valid_at = 0
 let i_supply = 1e3

@@ -8,9 +8,8 @@ wur sequencer wake-up from power-down behind its supply switch, code 8
 vdd vdd 0 {vdd}
 
 * TIMER
-* en rises at ten, falls at toff and rises again at ten2. The clock runs only while
-* en is high, and its first rising edge comes 1 us after each rise of en. Both are
-* driven by kit inverters, so their sources are inverted.
+* Kit inverters drive en and clk, so their sources are inverted. The first rising clock edge
+* comes 1 us after each rise of en.
 ven_src en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 {toff} 0 {toff+1n} {vdd} {ten2} {vdd} {ten2+1n} 0)
 xen_drive en en_b vdd 0 sg13g2_inv_1
 vtick tick 0 pulse(0 1 {ten+1u-0.5n} 1n 1n 0.5u 1u)
@@ -28,8 +27,7 @@ xcode3 code3 vdd 0 sg13g2_tiehi
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
 xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
 
-* LOADS
-* every digital input of an analog block enters through the block's own inverter
+* BLOCK INPUTS
 xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1
 xload_rst1 rst1_b rst1_n vdd 0 sg13g2_inv_1
 xload_rst2 rst2_b rst2_n vdd 0 sg13g2_inv_1
@@ -42,9 +40,8 @@ xload_valid valid_b valid vdd 0 sg13g2_inv_1
 
 .control
 save en clk vdd_seq en_seq bias_en rst1_n rst2_n trim3 valid
-* The step is held to 0.25 ns, which costs about 15 minutes. With 10 ns steps ngspice stopped
-* with a NaN node as the cells left reset on the switched rail, and with 1 ns or 0.5 ns steps
-* at a later clock edge. At slow it still stops, as en falls.
+* Step held to 0.25 ns, because coarser steps give a NaN node as the kit cells leave reset or
+* switch on the solved rail. At slow it still stops as en falls.
 tran 10n 46u 0 0.25n
 
 let half = supply/2
@@ -107,7 +104,6 @@ if (r1 ge 0) and (r2 ge 0)
 end
 
 * RAIL DROOP
-* from the end of the ramp to the clock stop, and over the whole second wake-up
 let t_from = ten + 0.5u
 let t_to = toff - 0.2u
 let t_from2 = ten2 + 0.5u
@@ -179,9 +175,8 @@ if (s1 ge 0) and (s2 ge 0)
 end
 
 * OUTPUTS IN POWER-DOWN
-* the highest of the rail and of the outputs into the always-on blocks, from 1 us after
-* en falls to its next rise; a max over a window that the run never reached reads 0, so
-* nothing is printed unless the run got there
+* A max over a window that the run never reached reads 0, so nothing is printed unless the
+* run got there.
 let t_quiet = toff + 1u
 let t_last = time[length(time) - 1]
 let rail_off = -1

@@ -8,22 +8,19 @@ wur power-down current after en falls: analog blocks, supply switch and kit-cell
 .include $ROOT/ip/wur_analog.sp
 
 * SUPPLIES
-* the macro's own supply is vdd; the bench's reference and pin drivers run from vdd_drive,
-* so i(vdd) plus the iref pin current is the macro's current
+* pin drivers and the reference on vdd_drive, so i(vdd) and i(viref) are the macro's own
 vdd vdd 0 {vdd}
 vdrive vdd_drive 0 {vdd}
 
 * REFERENCE
-* 1 uA mirrored from vdd_drive, so the pin's current in power-down is bounded by the mirror
 iref0 iref_diode 0 1u
 xmref1 iref_diode iref_diode vdd_drive vdd_drive sg13_lv_pmos w=2u l=4u
 xmref2 iref_pin iref_diode vdd_drive vdd_drive sg13_lv_pmos w=2u l=4u
 viref iref_pin iref 0
 
 * TIMER
-* en is high from the operating point and falls at toff. The clock's first rising edge is at
-* 1 us and it stops low before en falls, as the chip's timer stops it. Kit inverters drive
-* both pins, so their sources are inverted.
+* Kit inverters drive both pins, so their sources are inverted. en is high from the operating
+* point, and the clock stops low before en falls.
 ven_src en_b 0 pwl(0 0 {toff} 0 {toff+1n} {vdd})
 xen_drive en en_b vdd_drive 0 sg13g2_inv_1
 vtick tick 0 pulse(0 1 {1u-0.5n} 1n 1n 0.5u 1u)
@@ -38,10 +35,6 @@ vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 
 * MACRO
-* The analog blocks are on transistors and take their inputs from the sequencer's d_cosim
-* view, whose buffers sit on vdd_seq behind the real supply switch. The deck starts awake,
-* with en high at the operating point, so the rail is up and en_seq is released. The d_cosim
-* view takes its power-up reset at time zero and wakes the blocks through the full sequence.
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
 xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
@@ -49,13 +42,9 @@ xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en d
 cload dout 0 5f
 
 * KIT-CELL SEQUENCER
-* The synthesised netlist sits on the same switched rail with its reset on en_seq, so its
-* library leakage, its reset at the fall of en and its share of the rail are in the figure.
-* ngspice stops with NaN when these cells leave reset or are clocked on a switched rail, so
-* they are never clocked here. Each flop's slave latch starts in the awake state instead
-* (count saturated at 12, every output high), and their own clock pin is held low
-* throughout, where clk stands when en falls. Each output drives one dummy input on the bench
-* supply, in place of the block input that the d_cosim view drives.
+* On a switched rail these cells stop ngspice with a NaN node when they leave reset or are
+* clocked, so they start awake from .ic (count saturated at 12, every output high) with their
+* clock held low, and only their leakage and their reset at the fall of en are simulated.
 xcell_clock cell_clk vdd_drive vdd_drive 0 sg13g2_inv_1
 xcells vdd_seq 0 cell_clk en_seq code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
 + cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
@@ -80,8 +69,8 @@ save cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_
 tran 100n 120.3u
 
 * AWAKE BEFORE EN FALLS
-* every figure needs the run to have reached its end, because a meas over a window beyond
-* the last point can read 0 without failing
+* Every figure needs the run's last point past its window, because a meas over a window that
+* the run never reached can read 0 without failing.
 let t_last = time[length(time) - 1]
 let finished = t_last gt toff + 99.99u
 let t_awake = toff - 0.5u
@@ -93,8 +82,7 @@ let awake = finished and (valid_at gt 0.5*supply) and (cell_valid_at gt 0.5*supp
 echo "awake = $&awake"
 
 * SUPPLY CURRENT
-* the macro's supply and the reference pin, over the 100 us after en falls and over its last
-* 10 us; each average starts at 1 kA, which no run gives, so a failed meas prints nothing
+* Each average starts at 1 kA, which no run gives, so a failed meas prints nothing.
 let t_end = toff + 100u
 let t_settled = toff + 90u
 let i_supply = 1e3
@@ -114,7 +102,6 @@ if measured and finished
 end
 
 * RAIL AND OUTPUTS AFTER THE FALL
-* the rail and the highest output of either sequencer view, 1 us after en falls
 let t_check = toff + 1u
 let rail = -1
 meas tran rail find v(vdd_seq) at=$&t_check
