@@ -51,10 +51,13 @@ CROSSING_BENCHES := bias detector amplifier stability threshold comparator noise
 CROSSINGS_OUT ?= build/signoff/crossings
 JOBS ?= 2
 
-crossings: rtl layout
+# The printed figures also go to $(CROSSINGS_OUT).log, beside signoff's own table of rows.
+crossings: rtl synth layout
 	$(call need_tool,signoff)
+	mkdir -p $(dir $(CROSSINGS_OUT))
 	signoff sim crossings/devwakereceiver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-		-j $(JOBS) --out $(CROSSINGS_OUT)
+		-j $(JOBS) --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1; \
+		status=$$?; cat $(CROSSINGS_OUT).log; exit $$status
 
 # STOCK OPENROAD FLOW
 .PHONY: flow
