@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation.
-Each finding below was fixed in the plan, and every fix is built into the first transistor
-netlists. The last column names the bench or run that covers it, and says plainly where that
-run does not exist yet. The figures in the failing cases are the reviewers' hand calculations;
-no simulation produced them.
+The plan, the first circuit and the built specification were each reviewed by reviewers who
+had no part in them. Every table gives the failing case, its severity, the fix or the reason
+for none, and the run that covers it. That run is a CI row or a make target outside CI, and the
+datasheet (Results) holds the figures of the CI rows.
 
 Findings on the first plan
 --------------------------
+
+The plan was reviewed before design work by reading and hand calculation, with no simulation,
+so the figures in these failing cases are hand calculations. Every fix is built into the first
+transistor netlists.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +70,8 @@ Findings on the first plan
      - Likely blocks power-down
      - At most 10 flip-flops. The first standby run put the sequencer at 321 nA, so it now
        sits behind a supply switch with a power-up reset (``wur_seqsupply``).
-     - ``sequencer_leak`` and ``standby`` at fast; the planted fault of the switch's polarity.
+     - ``standby`` at fast, with the kit-cell netlist on the switched rail
+       (``powerdown_current``); the planted fault of the switch's polarity.
    * - R8
      - With Cin/Cf of 10 and inverter gains of 30 to 100 the total gain is 52 to 80, and the
        drift shares overrun.
@@ -84,8 +88,8 @@ Findings on the first plan
      - The noise budget counted stage-1 kT/C, which stage 2 stores and cancels.
      - Costs margin on the stretch row
      - Frozen stage-1 output noise, stage-2 kT/C over the stage-1 gain, and band noise.
-     - ``noise`` at every corner counts the three terms (estimates); the model, which is not
-       built yet, will take them.
+     - ``noise`` at every corner counts the three terms (estimates), and the ``model`` bench
+       takes them.
 
 Cases from the second review
 ----------------------------
@@ -114,7 +118,7 @@ Cases from the second review
      - Rows signed off on the wrong netlist
      - A configuration of kind analog for ``wur_fgamp`` with DRC, LVS and the offset and drift
        rows on the extracted netlist.
-     - ``signoff/wur_fgamp.toml`` (DRC, LVS, amplifier rows on the extracted core); ``offset``
+     - ``signoff/wur_fgamp.toml`` (DRC, LVS and its own row on the extracted core); ``offset``
        and ``drift`` simulate the extracted core with the other blocks as schematics.
    * - S3
      - ``valid`` is a fixed count, and a '1' as the first bit hides a settling tail that holds
@@ -149,9 +153,9 @@ only) and every other block on the schematic, unless a line says otherwise.
      - The resets are active low (``rst1_n``, ``rst2_n``), so every sequencer output resets to
        0 V, and a weak NMOS in ``wur_seqsupply`` (0.15u/2u) discharges ``vdd_seq`` while ``en``
        is low, slowly enough that the flops clear first.
-     - ``standby`` starts awake and averages the 100 us after the fall: 56.1 nA at fast (settled
-       38.1 nA); the row ``sequencer_outputs_after_fall`` (2.3 mV at fast, -35.7 mV at slow);
-       the header-polarity fault reads 13 uA.
+     - ``standby`` starts awake and averages the 100 us after the fall (``powerdown_current``,
+       ``sequencer_outputs_after_fall``); ``seqsupply`` at every corner; the header-polarity
+       fault.
    * - C2
      - Fast, ``.noise`` of the detector through the L-match and the amplifier in hold: the
        120 kohm gate resistors put 46 uV into an 82 uV band term, and sigma is 115.6 uV against
@@ -159,9 +163,8 @@ only) and every other block on the schematic, unless a line says otherwise.
      - Costs the noise budget
      - Gate resistors of 20 kohm and strong-inversion sinks in ``wur_detector``; stage 1 at
        2 uA an inverter and both stages at l=2u, Cin2 1 pF.
-     - ``noise`` at every corner (``noise_sigma``: 67.6, 57.9 and 78.2 uV at typ, slow and
-       fast, estimates), ``noise_gate_resistors`` (about 19 uV, so the rppd resistors make
-       noise), ``noise_sigma_fast_low_supply`` (78.1 uV).
+     - ``noise`` at every corner (``noise_sigma``, ``noise_gate_resistors``, estimates) and
+       ``noise_sigma_fast_low_supply``.
    * - C3
      - ``offset``, ``threshold`` and ``drift`` put VCVS test inputs between ``det_p`` and the
        amplifier, and leave out the wire loads of ``wur_analog``.
@@ -180,8 +183,7 @@ only) and every other block on the schematic, unless a line says otherwise.
      - Inverters at l=2u (stage-1 inverter gain 44.6 to 60 over corners and crossings); the
        comment gives the measured figure.
      - ``amplifier`` prints ``inv1_gain`` and ``inv2_gain`` at every corner; rows
-       ``amp_gain_fast_low_supply`` (87.5) and ``amp_bandwidth_slow_hot`` (439 kHz);
-       ``make crossings``.
+       ``amp_gain_fast_low_supply`` and ``amp_bandwidth_slow_hot``; ``make crossings``.
    * - C5
      - The kit-cell sequencer behind a plain 1 kohm stops ngspice with a NaN node at every
        retry as its reset is released.
@@ -190,9 +192,9 @@ only) and every other block on the schematic, unless a line says otherwise.
        the last accepted step is finite, and the stop needs most of the netlist on the soft
        rail. A step held to 0.25 to 1 ns passes some decks. The clocked current is taken with
        the kit cells on their own ideal supply, with ``en_seq`` from the real switch.
-     - ``tests/cases/sequencer_soft_rail.sp`` (a listed miss); ``current`` at typ (12.17 uA,
-       of which 0.17 uA is the kit-cell sequencer); ``sequencer_wake`` completes at typ and fast
-       and stops at slow (listed).
+     - ``tests/cases/sequencer_soft_rail.sp`` (a listed miss); ``current`` at typ, which
+       prints the kit-cell sequencer's share; ``make sequencer-wake`` outside CI, which
+       completes at typ and fast and stops at slow (listed in pending).
    * - C6
      - ``chain``, ``current`` and ``offset`` ran the d_cosim sequencer on ``vdd`` with its reset
        from ``en``, so the supply switch never acted among the analog blocks.
@@ -200,31 +202,73 @@ only) and every other block on the schematic, unless a line says otherwise.
      - The d_cosim view sits on ``vdd_seq`` behind ``wur_seqsupply`` and takes its reset from
        ``en_seq`` in ``chain``, ``current`` and ``standby``. The offset, threshold and drift
        benches keep it on ``vdd`` with its reset from ``en``.
-     - ``chain`` at typ, slow and fast: 0 bit errors, wake-up 15.0 us.
+     - ``chain`` at typ, slow and fast (``chain_decode``, ``wakeup_time``).
    * - C7
      - The chain's ``xtrtol`` of 30 reads the detector level about a quarter low, which alone
        puts the square-law trip power 1.3 dB from the circuit's.
      - Decides the model's agreement
      - The single-bit trip runs of ``model`` set ``xtrtol`` to 7 with a 230 ps tick while the
-       carrier is on, twice the detector bench's. At the detector bench's 115 ps they read
-       within 1.2% of the detector driving the amplifier in hold at that step (0.990 at typ,
-       0.988 at slow), and at 230 ps 1.2% higher (7.841 against 7.750 mV at typ). The detector bench's 2 pF
-       load reads 6 to 7% above the receiver's own level (ratios 0.928 and 0.933, printed), so
-       the model takes the loaded level.
-     - ``trip_detector_level`` (``model.trip_level_ratio``, 0.97 to 1.03 at typ and slow):
-       1.0014 and 0.9996 in the last CI run at 230 ps; ``detector_level_loaded`` (7.83, 9.82 and
-       6.59 mV); ``model_agreement`` +0.28 dB at typ and +0.53 dB at slow.
+       carrier is on. The detector bench's 2 pF load reads 6 to 7% above the receiver's own
+       level, so the model takes the level of the detector driving the amplifier in hold.
+     - ``trip_detector_level``, ``detector_level_loaded`` and ``model_agreement`` at typ and
+       slow.
    * - L1
      - Drawn core, typ: ``r2`` ran 5 um above the trim array's signal bus with no twin near
        ``fg1n``, 0.08 fF more onto ``fg1p``; +0.054 mV of residual offset with no mismatch.
      - Costs offset margin
      - Supplies and ``ib_trim`` take the tracks nearest the array, and every full-height line
        comes down both sides; ``r2`` now couples 13.3 aF onto each gate.
-     - ``offset`` on the extracted core (-0.0033 mV with no mismatch).
+     - ``offset`` on the extracted core.
    * - L2
      - Drawn core: the array's straps and plate lines add about 6% onto each gate, so the
        code-8 threshold read 1.773 mV at slow and +1.8 mV read ``dout`` low.
      - Blocks the threshold rows
      - Trim units drawn at 2.2 um (7.6 fF) in the schematic and the layout.
-     - ``threshold`` at every corner (1.618, 1.705 and 1.509 mV); ``make crossings`` (1.805 mV
-       at ff with wcs passives, listed).
+     - ``threshold`` at every corner; ``make crossings`` (a miss at ff with wcs passives,
+       listed in pending).
+
+Findings on the built specification
+-----------------------------------
+
+With every row signed off, the netlists, benches, layout script, tests, configurations and
+documents were read again, with short runs at fast in a copy and the planted faults run in
+copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - ``make crossings`` ran every block but ``wur_seqsupply``, whose rail once emptied before
+       its reset at slow and left an output at 170 mV.
+     - A known race not run where it is worst
+     - A short bench of the switch alone (``seqsupply``): rail up and ``en_seq`` released
+       before the first clock edge, then outputs at 0 V and the rail discharged after ``en``
+       falls. ``seqsupply`` and ``standby`` join the crossings.
+     - The six ``seqsupply_*`` rows at every corner; ``make crossings`` (Corner crossings,
+       Results).
+   * - D8
+     - ``sequencer_cosim`` and ``sequencer_leak`` had no row, so signoff never ran them, and
+       R7 named ``sequencer_leak`` as its cover. ``chain_long`` was last run on the
+       all-schematic circuit, at typ only.
+     - Coverage claimed where none exists
+     - ``seqsupply`` replaces ``sequencer_cosim``, with rows. ``sequencer_leak`` is removed,
+       since ``standby`` runs the same kit cells behind the switch at fast. ``chain_long`` and
+       ``sequencer_wake`` move to a configuration outside ``signoff/``, run by
+       ``make chain-long`` and ``make sequencer-wake``.
+     - This table names only runs that happen. ``make chain-long`` at typ, slow and fast on
+       the drawn core has not been run yet (listed in pending).
+   * - D11
+     - Most comments in ``ip/`` and ``benches/`` were sentences rather than labels, comments
+       retold history, some gave wrong values, and the same figures stood in the README,
+       datasheet, design notes and this table.
+     - Style
+     - Bench comments become labels, with reasons beside the values and hazards in a sentence;
+       history stays in the design notes; the README keeps its table of main results, and the
+       design notes and this table point to the datasheet.
+     - Reading.

@@ -1,32 +1,32 @@
 # Design notes
 
-Every figure here is from a `signoff sim` run of the bench that its note names, at the corner it gives. Until the amplifier core was drawn every block was its schematic; since then `wur_fgamp` is its extracted netlist (capacitance only) in every bench that contains it, and the notes on the core say so. A figure from before a fix was taken with that bench on the earlier circuit.
+These notes keep the design failures met so far, each with its cause, its fix and the figure that decided it. Every figure is from a `signoff sim` run of the bench that the note names, at the corner it gives. Until the amplifier core was drawn every block was its schematic; since then `wur_fgamp` is its extracted netlist (capacitance only) in every bench that contains it, and the other blocks stay schematics. A figure from before a fix was taken on the earlier circuit. The present circuit's figures are in the datasheet (Results), and the corner crossings in Corner crossings (Results).
 
 ## Bias
 
-**Mirror error from drain voltage.** The first mirrors were 2u/8u NMOS in weak inversion. The reference diode sits at 0.35 V while `ib_amp` drives a node near 0.72 V, and the output gained 8% over that step even at 8 um length, so `ib_amp` and `ib_det` came out 5 to 8% high at typ in the `bias` bench. We moved the NMOS mirrors to 1u/30u, which run in moderate inversion with a diode voltage near 0.6 V at every corner. That matches the output drains and leaves under 1% of drain-voltage error. The PMOS mirrors keep 8 um lengths, where 0.6 V of drain step costs under 1%.
+**Mirror error from drain voltage.** The first NMOS mirrors were 2u/8u in weak inversion. The reference diode sat at 0.35 V while `ib_amp` drove a node near 0.72 V, so `ib_amp` and `ib_det` came out 5 to 8% high at typ in `bias`. The NMOS mirrors are now 1u/30u in moderate inversion, with a diode near 0.6 V at every corner, which leaves under 1% of drain-voltage error. The PMOS mirrors keep 8 um lengths, where a 0.6 V drain step costs under 1%.
 
-**Reference switch drop at slow.** An NMOS series switch on `iref` had only about 0.45 V of gate drive above the 0.6 V diode at slow, dropped 0.22 V, and pushed the bench's reference mirror out of saturation (2.5% low in `bias`). It is now a pass gate whose PMOS carries the current.
+**Reference switch drop at slow.** An NMOS series switch on `iref` had only about 0.45 V of gate drive above the 0.6 V diode at slow. It dropped 0.22 V and pushed the bench's reference mirror out of saturation (2.5% low in `bias`). It is now a pass gate whose PMOS carries the current.
 
 **Pass-gate leakage.** A pass gate of 1u/1u devices leaked 12 nA into the open `iref` pin at fast in `bias`, almost all in the NMOS. Short devices (0.3u/0.13u NMOS, 2u/0.3u PMOS) leak 1.4 nA.
 
 ## Detector
 
-**Follower leakage in power-down.** With both gates pulled to `vss` and the outputs clamped, the 8u/0.5u followers still passed 180 nA each at fast, because the low-threshold NMOS is far from off at zero gate-source voltage. A PMOS switch in each follower drain now opens in power-down. The detector takes 2.7 nA of the `bias` bench's power-down current at fast.
+**Follower leakage in power-down.** With both gates pulled to `vss`, the 8u/0.5u followers still passed 180 nA each at fast, because the low-threshold NMOS is far from off at zero gate-source voltage. A PMOS switch in each follower drain now opens in power-down, and the detector takes 2.7 nA at fast in `bias`.
 
-**Gate settling.** With 1 pF blocking capacitors the gates were still 11 mV below `vgb` 2 us after `bias_en` at typ in the `detector` bench, since the 1 uA of `ib_det` must charge both capacitors before the diode stack takes over. At 0.7 pF the error is 1.7 mV at typ and 8 mV at slow, for 2% of signal, and the difference between the outputs is under 3 uV at every corner.
+**Gate settling.** With 1 pF blocking capacitors the gates were still 11 mV below their bias 2 us after `bias_en` at typ in `detector`, because the 1 uA of `ib_det` must charge both capacitors before the diode stack takes over. At 0.7 pF the error is 1.7 mV at typ and 8 mV at slow, 2% of signal.
 
-**Gate resistor noise.** The 120 kohm rppd gate resistors on 0.7 pF have their corner near 1.8 MHz, above the band, so each gate carried its full 4kTR into the amplifier. In the first `noise` run at fast the resistors gave 46 uV of an 82 uV band term and sigma came to 115.6 uV against 80 uV (estimate, schematic). The resistors are now 20 kohm and the sinks and their diode 1u/4u in strong inversion, which put the resistors' share at about 20 uV. The lower resistance shunts the carrier on `rf_in` and costs about a sixth of the tuned level (7.0 mV at fast, 4.9 mV detuned, in `detector`).
+**Gate resistor noise.** The 120 kohm rppd gate resistors on 0.7 pF have their corner near 1.8 MHz, above the band, so each gate carried its full 4kTR into the amplifier. In the first `noise` run at fast they gave 46 uV of an 82 uV band term, and sigma was 115.6 uV against 80 uV (estimate, schematic). The resistors are now 20 kohm, with the sinks and their diode 1u/4u in strong inversion, which puts their share near 20 uV. The lower resistance shunts the carrier on `rf_in` and costs about a sixth of the tuned level.
 
 ## Amplifier
 
-**Floating gate off its switching point in AC benches.** The first `stability` and `amplifier` benches gave each floating gate a 1 Tohm resistor to its output (typ). About 0.35 pA of junction leakage into the gate across 1 Tohm moved it 80 mV off the switching point and railed the output, so the loop gain was that of a saturated stage. A 1e9 H bench-only inductor from each output to its gate now sets the DC point exactly, and is above 1 Tohm from 1 kHz up, so the AC result sees no extra path.
+**Floating gate off its switching point in AC benches.** The first `stability` and `amplifier` benches gave each floating gate 1 Tohm to its output. About 0.35 pA of junction leakage across 1 Tohm moved the gate 80 mV and railed the output (typ), so the loop gain was that of a saturated stage. A bench-only 1e9 H inductor from each output to its gate now sets the DC point exactly, and is above 1 Tohm from 1 kHz up.
 
-**Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but the off currents of their devices, and through the closed resets neither had the floating gates. The first `threshold` run at slow stopped with a singular matrix at `fg2p`; once the outputs were clamped, any small change elsewhere (the comparator's input gates alone) still stopped the operating point. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down, and the threshold bench at slow runs.
+**Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but off currents, and through the closed resets neither had the floating gates. The first `threshold` run at slow stopped with a singular matrix at `fg2p`, and once the outputs were clamped any small change elsewhere still stopped it. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down.
 
-**Stage-1 noise.** With the gate resistors at 20 kohm, sigma was still 86.9 uV at typ and 98.2 uV at fast in `noise` on the extracted core, and the largest share came from the stage-1 inverter pairs (about 56 uV of the band term at fast), with the same noise frozen into stage 2 at `rst2`. Stage 1 now runs 2 uA an inverter (16u top device) at l=2u, stage 2 runs 0.5 uA at l=2u with Cin2 of 1 pF, and sigma is 67.6, 57.9 and 78.2 uV at typ, slow and fast on the extracted core (`noise`). The change costs about 3 uA of active current.
+**Stage-1 noise.** With 20 kohm gate resistors, sigma was still 86.9 uV at typ and 98.2 uV at fast in `noise` on the extracted core, and the stage-1 inverter pairs gave about 56 uV of the band term at fast, with the same noise frozen into stage 2 at `rst2`. Stage 1 now runs a 16u top device at l=2u, stage 2 runs 0.5 uA at l=2u with Cin2 of 1 pF, and every corner and crossing is under 80 uV. The change costs about 3 uA of active current.
 
-**Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings, and the total gain 87.5 to 103.
+**Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings.
 
 ## Layout of the core
 
@@ -34,62 +34,71 @@ Every figure here is from a `signoff sim` run of the bench that its note names, 
 
 **rst2 coupling above the trim array.** The first extraction put 0.135 fF from `r2` onto `fg1p` and 0.055 fF onto `fg1n`, because the lowest gate track of the logic block ran `r2` about 5 um above the trim array's signal bus, which has no twin near `fg1n`. The nominal `offset` run (typ, no mismatch) read +0.054 mV extracted against -0.0025 mV on the schematic. The supplies and `ib_trim` now take the tracks nearest the array with 4 um more gap, every full-height line comes down both sides, and `r2` couples 13.3 aF onto each gate alike (-0.0033 mV).
 
-**Open end of the step resistor.** LVS found one end of the rppd step resistor unconnected, because the `ib_trim` trunk of the decoupling capacitor joined the drain channel and not the gate channel where the resistor ends. It was joined before the first matching LVS.
+**Open end of the step resistor.** LVS found one end of the rppd step resistor unconnected, because the `ib_trim` trunk of the decoupling capacitor joined the drain channel and not the gate channel. It was joined before the first matching LVS.
 
 **TopMetal1 spacing after a Cf change.** A trial with Cf1 at 12.5 um left 1.45 um of TopMetal1 between the Cf1 plate and the floating-gate strip (TM1.b), since the PCell's plate reaches past its MIM. The Cf1 column now sits 2.7 um from the strip.
 
-**Threshold raised by the array wiring.** On the extracted core the code-8 threshold read 1.697, 1.773 and 1.582 mV at typ, slow and fast against 1.603, 1.705 and 1.489 mV on the schematic (`threshold`), and +1.8 mV read `dout` low at slow. The straps and plate lines add about 4 fF onto each gate beside each bit-3 plate, about 6% of the units. The units are now drawn at 2.2 um (7.6 fF), and the extracted threshold is 1.618, 1.705 and 1.509 mV.
+**Threshold raised by the array wiring.** On the extracted core the code-8 threshold read 1.697, 1.773 and 1.582 mV at typ, slow and fast against 1.603, 1.705 and 1.489 mV on the schematic (`threshold`), and +1.8 mV read `dout` low at slow. The straps and plate lines add about 4 fF onto each gate beside each bit-3 plate, about 6% of the units. The units are now drawn at 2.2 um (7.6 fF).
 
 ## Comparator
 
-**NMOS input pair.** The first comparator had an NMOS pair biased for a 0.55 V common mode. The stage-2 outputs of the amplifier sit at 0.16 V at fast and 0.35 V at slow, so the pair is now PMOS.
+**NMOS input pair.** The first comparator had an NMOS pair biased for a 0.55 V common mode. The stage-2 outputs sit at 0.16 V at fast and 0.35 V at slow, so the pair is now PMOS.
 
-**StrongARM headroom at low common mode.** A single PMOS StrongARM (tail, pair, cross-coupled PMOS, cross-coupled NMOS) had a 7 to 12 mV offset sigma at a 0.12 V input common mode and typ, against 2.8 mV at 0.45 V, in 10-sample runs of `comparator_offset`. The pair's source sits only about 0.5 V above the gates, so the pair's drains cannot pass the thresholds of the two latch devices above them before the pair leaves saturation, and the latch decides with almost no preamplifier gain. The comparator is now a double tail: the PMOS pair charges its drains from `vss`, and they drive the NMOS input pair of a second, NMOS StrongARM, which they pass while the PMOS pair is still in saturation.
+**StrongARM headroom at low common mode.** A single PMOS StrongARM had a 7 to 12 mV offset sigma at a 0.12 V input common mode and typ, against 2.8 mV at 0.45 V, in 10-sample runs of `comparator_offset`. The pair's source sits only about 0.5 V above the gates, so its drains cannot pass the thresholds of the two latch devices above them before the pair leaves saturation, and the latch decides with almost no preamplifier gain. The comparator is now a double tail: the PMOS pair charges its drains from `vss`, and they drive the NMOS pair of a second, NMOS StrongARM while the PMOS pair is still in saturation.
 
-**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast in the `comparator` bench. Each input now also carries a copy of its pair device with source and drain on a node that moves opposite to the tail. With a 1 mV input the remaining spike is under 100 mV (155 mV at fast with one input at a rail). It lasts a few nanoseconds and leaves under 6 uV of differential error at the next decision.
+**Kickback at the clock edges.** The pair's gate charge comes and goes with the tail, and with 300 kohm and 50 fF at each input the inputs jumped by up to 320 mV at fast in `comparator`. Each input now also carries a copy of its pair device whose source and drain move opposite to the tail. With a 1 mV input the remaining spike is under 100 mV (155 mV at fast with one input at a rail), lasts a few nanoseconds and leaves under 6 uV of differential error at the next decision.
 
 **Leakage while disabled.** With minimum-length logic the disabled cell took 15 nA at fast (`comparator`, `idle_na`). Every PMOS that is off while disabled went to 0.2 um length, and the long pull-down of the cancel node got a stacked enable device, for 7 nA. A long NMOS leaks more than a short one in this kit, so the NMOS stay at minimum length.
 
-## Sequencer
+## Sequencer and its supply switch
 
-**Library leakage in power-down.** The synthesised sequencer leaked 321 nA at fast (ff, 1.32 V, 85 C) in `sequencer_leak` against its 50 nA share of the power-down limit, because each of its ten `sg13g2_dfrbpq_1` leaks about 20 nA there. The kit has no low-leakage flip-flop and the sequence needs ten. We moved the sequencer onto its own rail behind a PMOS header (`wur_seqsupply`, w=4u l=0.5u) that `en` turns off through an always-on inverter. The rail collapses to a few millivolts in power-down, and the switch with the sequencer takes 1.4 nA at fast in `sequencer_leak`; the whole macro takes 34.5 nA in `standby`. The always-on pull-down is a stack of two minimum-length NMOS, because in this kit the longer NMOS leaks more at fast.
+**Library leakage in power-down.** The synthesised sequencer leaked 321 nA at fast in a power-down bench of its own against its 50 nA share, because each of its ten `sg13g2_dfrbpq_1` leaks about 20 nA there. The kit has no low-leakage flip-flop and the sequence needs ten. We moved the sequencer onto its own rail behind a PMOS header (`wur_seqsupply`, 4u/0.5u) that `en` turns off through an always-on inverter, and the switch with the sequencer then took 1.4 nA at fast. The always-on pull-down is a stack of two minimum-length NMOS, because the longer NMOS leaks more at fast in this kit.
 
-**Resets at mid-rail after en fell.** The first `wur_seqsupply` left its rail to decay through the sequencer's own leakage into 1.35 pF, and `rst1` and `rst2`, which reset high, followed it. At fast the amplifier's reset inverters on `vdd` then drew 10.8 uA at mid-rail, and the macro took 884 nA averaged over the 100 us after `en` fell, while the old `standby` bench, which started in power-down, read only 34.5 nA. The resets are now active low (`rst1_n`, `rst2_n`), so every output of the sequencer resets to 0 V, and an NMOS discharges `vdd_seq` while `en` is low. `standby` now starts awake, and gives 56.1 nA at fast over the 100 us after the fall, with 38.1 nA once settled.
+**Resets at mid-rail after en fell.** The first `wur_seqsupply` left its rail to decay through the sequencer's own leakage into 1.35 pF, and `rst1` and `rst2`, which reset high, followed it. At fast the amplifier's reset inverters on `vdd` drew 10.8 uA at mid-rail, and the macro took 884 nA averaged over the 100 us after `en` fell, while the old `standby`, which started in power-down, read 34.5 nA. The resets are now active low (`rst1_n`, `rst2_n`), so every sequencer output resets to 0 V, and an NMOS discharges `vdd_seq` while `en` is low. `standby` now starts awake and averages the 100 us after the fall, and settles at 38.1 nA at fast.
 
-**Rail discharge racing the reset.** With a minimum NMOS (0.3u/0.13u) as the discharge, the rail emptied at slow before the flops had cleared, so one output stayed at 170 mV in power-down (`standby`, slow) and every output glitched above half supply 8 ns into the next wake-up (`sequencer_wake`, slow). The discharge is now a weak 0.15u/2u device, so the reset (about 15 ns at slow) finishes first, and the highest output 1 us after the fall reads -35.7 mV at slow and 2.3 mV at fast. The row `sequencer_outputs_after_fall` holds it.
+**Rail discharge racing the reset.** With a minimum NMOS (0.3u/0.13u) as the discharge, the rail emptied at slow before the flops had cleared, so one output stayed at 170 mV in power-down (`standby`, slow) and every output glitched above half supply 8 ns into the next wake-up (`sequencer_wake`, slow). The discharge is now a weak 0.15u/2u device, so the reset (about 15 ns at slow) finishes first. The rows `sequencer_outputs_after_fall` and `seqsupply_outputs_off` hold it.
 
-**ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or even behind a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and fails only with most of the netlist there. Every transistor replayed alone over the last accepted step evaluates without NaN. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck but not the larger ones. So the benches keep the kit cells away from clock edges on a solved rail. `standby` starts the kit-cell netlist awake on `vdd_seq` from `.ic` with its clock held, beside the d_cosim view that wakes the analog blocks. `current` runs the kit cells on their own ideal supply with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current (12.17 uA at typ). With 10 ns, 0.5 ns or a clock shared with the comparator, the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again. `sequencer_wake` completes with steps held to 0.25 ns at typ and fast and still stops at slow.
+**Outputs during the rail's rise.** In `seqsupply` every output into the blocks rises for a few nanoseconds as `vdd_seq` comes up, to 148 mV at typ and 308 mV at slow (schematic), although the d_cosim view drives each buffer's input low. Each kit buffer's inner node has not yet switched while the rail is below a threshold, so its output PMOS couples the rail onto the output. The blip stays under the switching point of the blocks' input inverters and comes before `bias_en`, so it is printed (`outputs_wake_mv`) with no row.
+
+**ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and every transistor replayed alone over the last accepted step is finite. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck only. The benches therefore keep the kit cells away from clock edges on a solved rail:
+
+- `standby` starts them awake on `vdd_seq` from `.ic` with their clock held, beside the d_cosim view that wakes the blocks;
+- `seqsupply` holds them in reset as the rail's load while the d_cosim view sequences;
+- `current` clocks them on an ideal supply of their own with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current at typ. With 10 ns, 0.5 ns or a clock shared with the comparator the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again;
+- `sequencer_wake` (outside CI) completes with steps held to 0.25 ns at typ and fast and still stops at slow.
 
 **Measures over a window that was never reached.** `meas ... max from= to=` over a window past the last point of a stopped run returned 0 instead of failing, so `sequencer_wake` printed a collapsed rail of 0 mV from a run that had stopped at 12.5 us. Every figure over a late window now needs the run's last point past that window, and the supply readings have tests for it.
 
 ## Benches
 
-**Carrier step.** In the `detector` bench the default step gave about 7 points a carrier cycle and read the match 33% low (typ). With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
+**Carrier step.** In `detector` the default step gave about 7 points a carrier cycle and read the match 33% low (typ). With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
 
-**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, which gave about 55 points a carrier cycle, and the first `chain` run at typ did not finish within its 12 minutes. The chain decks set `xtrtol` to 30, which brings a run at typ to about 5.5 minutes. A copy of the `chain` deck that also printed the detector level read 7.4 mV against 10.1 mV in the `detector` bench at typ, so the chain decodes with about a quarter less signal than the circuit gives. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
+**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, about 55 points a carrier cycle, and the first `chain` run at typ did not finish within 12 minutes. At `xtrtol` 30 a run at typ takes about 5.5 minutes, but a copy of the deck read the detector level 7.4 mV against 10.1 mV in `detector` at typ. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
 
-**Control variable named like a node.** In the trip search's own test (`tests/test_trip_search.py`), the stand-in comparator's output node was named `decided`, like the search's own variable, and the search then read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. The node was renamed, and no bench names a node like a variable of the search.
+**Control variable named like a node.** In the trip search's own test the stand-in comparator's output node was named `decided`, like the search's variable, and the search read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. No bench names a node like a variable of the search.
 
-**Spaces inside a measured expression.** `meas tran ... find v(xamp.fg1p, xamp.fg1n)` failed in the first `threshold` run with 'bad syntax', because meas splits its line at spaces, so the settling rows printed nothing. The benches now form the difference as a vector with `let` and measure that vector.
+**Spaces inside a measured expression.** `meas tran ... find v(xamp.fg1p, xamp.fg1n)` failed in the first `threshold` run with 'bad syntax', because meas splits its line at spaces, so the settling rows printed nothing. The benches form the difference as a vector with `let` and measure that.
 
-**Control blocks in included files.** Run by plain ngspice, a `.control` block in an `.include`d file ran before the circuit was loaded, so the trip search's test had no circuit to run. signoff inlines `$ROOT` includes, so the benches were not affected; the tests inline the shared control files the same way before they run ngspice.
+**Control blocks in included files.** Run by plain ngspice, a `.control` block in an `.include`d file ran before the circuit was loaded, so the trip search's test had no circuit to run. signoff inlines `$ROOT` includes, so the benches were not affected; the tests inline the shared control files the same way.
 
-**Frozen noise overstated in hold.** Stage-1 output noise integrated in hold gave 95 uV at fast, because `out1` carries feedthrough from the input up to 100 MHz. Stage 2 stores only the voltage across Cin2, and above its reset loop's band `fg2` follows `out1`. The `noise` bench now reads that voltage with stage 2 in reset, which gave 79.6 uV instead of 95 uV on the earlier circuit.
+**Frozen noise overstated in hold.** Stage-1 output noise integrated in hold gave 95 uV at fast, because `out1` carries feedthrough from the input up to 100 MHz. Stage 2 stores only the voltage across Cin2, and above its reset loop's band `fg2` follows `out1`. `noise` now reads that voltage with stage 2 in reset, which gave 79.6 uV instead of 95 uV on the earlier circuit.
 
-**The d_cosim image runs once.** An `ac` analysis ahead of the transient in `offset` left the sequencer dead ('This VVP simulation has already run and can not be reused'), and none of 30 samples at typ gave a figure. The plate ratio of the charge input is now read from the instances' capacitances at the first stop of the transient. Before any analysis they read 0.
+**The d_cosim image runs once.** An `ac` analysis ahead of the transient in `offset` left the sequencer dead ('This VVP simulation has already run and can not be reused'), and none of 30 samples at typ gave a figure. The plate ratio of the charge input is now read from the instances' capacitances at the first stop of the transient; before any analysis they read 0.
 
-**Trip search range.** The threshold search's steps add up to 1.77 mV, so on the extracted core at slow it stopped at 1.773 mV, which met the step row while +1.8 mV read low. The threshold search now starts at 1.6 mV.
+**Trip search range.** The threshold search's steps added up to 1.77 mV, so on the extracted core at slow it stopped at 1.773 mV, which met the step row while +1.8 mV read low. The search now starts at 1.6 mV.
 
-**Offset samples lost to 'timestep too small'.** Each of three CI runs lost one of its 90 `offset` samples to 'timestep too small' a few nanoseconds after a clock edge, at a comparator decision (slow sample 20 at 16.007 us, slow sample 14 at 24.005 us, fast sample 4 at 22.003 us). The failing decks repeat exactly, and `set ngdebug` shows a NaN node at every retry. The first came at a resume on the edge at which `valid` rises, so the search now resumes in the clock's high phase like every other stop. Moving the d_cosim view's kit buffers from the switched rail to `vdd` did not cure it (the third stop came after that). The offset and threshold decks now take gmin=1e-15, as the comparator benches already did for stops at the clock edge, and 180 offset samples (two seeds, three corners) and the threshold bench at every corner then ran without a stop. The three failing decks pass with it.
+**Offset samples lost to 'timestep too small'.** Each of three CI runs lost one of its 90 `offset` samples a few nanoseconds after a clock edge, at a comparator decision (slow samples 20 and 14, fast sample 4), and `set ngdebug` showed a NaN node at every retry. The first came at a resume on the edge at which `valid` rises, so the search now resumes in the clock's high phase like every other stop. Moving the d_cosim view's buffers from the switched rail to `vdd` did not cure it. The offset and threshold decks now take gmin=1e-15, as the comparator benches did, and 180 offset samples (two seeds, three corners) and the threshold bench at every corner then ran without a stop.
 
-**Stability bench after the core was drawn.** Once `wur_trim` was drawn inside `wur_fgamp` and no longer a cell of its own, `stability` stopped with 'unknown subckt wur_trim', because the bench builds the stages from their subcircuits to break the loop at the Cf plates. It now includes the trim array's schematic, so `stability` runs on the schematic stages without wire estimates.
+**Stability bench after the core was drawn.** Once `wur_trim` was drawn inside `wur_fgamp` and no longer a cell of its own, `stability` stopped with 'unknown subckt wur_trim', because the bench builds the stages from their subcircuits to break the loop at the Cf plates. It now includes the trim array's schematic and runs on the schematic stages without wire estimates.
+
+**Benches that never ran.** `sequencer_cosim` and `sequencer_leak` stood in the models configuration with no row, so signoff never ran them, and the review table named `sequencer_leak` as a cover. `seqsupply` took the place of the first, with rows at every corner, and the second was removed because `standby` runs the same kit cells behind the switch. The long records `chain_long` and `sequencer_wake` moved to `long/devwakereceiver.toml`, outside CI.
 
 ## Model
 
-**Trip runs at the XSPICE trtol.** The first single-bit trip runs of the `model` bench (typ) set no `xtrtol`, so ngspice took trtol 1 because of the d_cosim sequencer, and each had run 7 minutes without finishing when it was stopped. The trip deck now sets `xtrtol` to 7, the trtol at which the `detector` bench runs, and keeps that bench's 115 ps tick while the carrier is on. One trip run then takes about 10 minutes at typ. At -40 dBm and typ (extracted core) a 58 ps tick read the level 0.1% higher (7.760 against 7.750 mV) and trtol 1 read it 1.9% higher (7.897 mV, in 16 minutes).
+**Trip runs at the XSPICE trtol.** The first single-bit trip runs of `model` (typ) set no `xtrtol`, so ngspice took trtol 1 because of the d_cosim sequencer, and each had run 7 minutes without finishing when it was stopped. The trip deck now sets `xtrtol` to 7, the trtol at which `detector` runs. At -40 dBm and typ (extracted core) a 58 ps tick read the level 0.1% higher than 115 ps (7.760 against 7.750 mV) and trtol 1 read it 1.9% higher (7.897 mV, in 16 minutes).
 
-**Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in the `detector` bench (0.928), and the finer steps above moved it by at most 2%, so the step was not the cause. The `detector` bench loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into the floating gate, whose own capacitance at 868 MHz is only a few hundred femtofarads, so more carrier stays on the follower's source and less on its gate-source voltage. A copy of the `detector` bench with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`, `benches/model_detector.sp`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`), with the `detector` bench's level printed beside it. The `detector` rows still use their own bench, so their levels are about 6% above what the receiver gets.
+**Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in `detector` (0.928), and finer steps moved it by at most 2%, so the step was not the cause. `detector` loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into a floating gate of only a few hundred femtofarads at 868 MHz, so more carrier stays on the follower's source. A copy of `detector` with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`). The `detector` rows still use their own bench, so their levels are about 6% above what the receiver gets.
 
 **Hold paths of 1e9 H in a transient.** The first `detector_loaded` deck held the amplifier in hold as the AC benches do, with 1e9 H from each output to its floating gate. At slow it stopped with 'timestep too small' at `ib_amp` on the carrier's first steps, and a measure past the stop read 0, so the deck printed a level of 6e-8 mV. The stages are now held by their own resets, opened in the receiver's order before the carrier starts, and the level needs the run's last point past its window. At typ both forms read 7.830 mV.
 
-**Trip runs and CI time.** In the first whole CI run the two trip runs of each `model` run took 15 minutes beside the other benches, and `current` ran past its 10-minute limit at typ, with CI at 36 minutes. Without the carrier the trip deck reaches the bit in 21 s, so almost all of its time is the 115 ps tick. At 230 ps one trip run took 364 s alone at typ and read 7.841 mV against 7.750 mV (margin 6.35 against 6.26 mV), so the trip deck now takes that tick, `make check` leaves two cores free for the model's own processes, and `current` may run 20 minutes. In the next whole CI run (clean clone, 8 cores) `model` took 6.0 minutes at typ and at slow, `current` 3.7 minutes, and all of `.ci/run` 17.4 minutes.
+**Trip runs and CI time.** In the first whole CI run the two trip runs of each `model` run took 15 minutes beside the other benches, `current` ran past its 10-minute limit at typ, and CI took 36 minutes. Without the carrier the trip deck reaches the bit in 21 s, so almost all of its time is the 115 ps tick. At 230 ps one trip run took 364 s alone at typ and read 7.841 mV against 7.750 mV, so the trip deck takes that tick, `make check` leaves two cores free for the model's own processes, and `current` may run 20 minutes.
