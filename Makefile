@@ -27,7 +27,7 @@ chain: rtl layout
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
 # LONG RECORDS
-# Outside CI; each run's result goes into the design notes, failures too.
+# Outside CI, from a configuration that includes the models one; results go into the README.
 chain-long: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
@@ -44,7 +44,7 @@ mismatch: rtl layout
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
 
 # CORNER CROSSINGS
-# Outside CI, which runs every configuration in signoff/ whole; results go to doc/crossings.md.
+# Outside CI, which runs every configuration in signoff/ whole; results go to Corner crossings.
 .PHONY: crossings
 CROSSINGS := ff_lv_hot,ss_lv_hot,ff_hv_cold,ss_bcs_cold,ff_wcs_hot
 CROSSING_BENCHES := bias detector amplifier stability threshold comparator noise seqsupply standby

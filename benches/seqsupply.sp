@@ -9,8 +9,8 @@ wur sequencer supply switch from power-down through one wake-up and back, code 8
 vdd vdd 0 {vdd}
 
 * TIMER
-* en rises at ten and falls at toff; the clock's first rising edge is 1 us after en rises,
-* and it stops low before en falls
+* Kit inverters drive en and clk, so their sources are inverted. The first rising clock edge
+* comes 1 us after en rises, and the clock stops low before en falls.
 ven_src en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 {toff} 0 {toff+1n} {vdd})
 xen_drive en en_b vdd 0 sg13g2_inv_1
 vtick tick 0 pulse(0 1 {ten+1u-0.5n} 1n 1n 0.5u 1u)
@@ -29,9 +29,8 @@ xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
 xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
 
 * KIT-CELL LOAD
-* The synthesised netlist loads the rail with its own capacitance and leakage. It is held in
-* reset with its clock low, because on a solved rail ngspice stops with a NaN node when these
-* cells leave reset; the d_cosim view does the sequencing.
+* Held in reset with its clock low, because on a solved rail ngspice stops with a NaN node when
+* these cells leave reset. It loads the rail with its capacitance and leakage only.
 xcells vdd_seq 0 0 0 code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
 + cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
 

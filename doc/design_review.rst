@@ -36,7 +36,9 @@ transistor netlists.
      - Blocks power-down
      - A pass gate in series with ``iref`` opens in power-down; benches feed ``iref`` from a
        PMOS mirror on the supply.
-     - ``bias`` (``iref_pd_na``) and ``standby`` at fast; ``chain`` wakes from power-down.
+     - ``standby`` at fast, which draws ``iref`` from its mirror (``powerdown_current``);
+       ``bias`` prints the pin's power-down current (``iref_pd_na``) at typ and at every
+       crossing; ``chain`` wakes from power-down.
    * - R3
      - Fast: a slow ramp mixes up to 0.22 mV of drift into offset, and two ramps measure drift
        over 43 us instead of 90 us.
