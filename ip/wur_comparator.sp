@@ -15,9 +15,8 @@ xevp eval reset vdd vdd sg13_lv_pmos w=0.5u l=0.2u
 xevn eval reset vss vss sg13_lv_nmos w=1u l=0.13u
 
 * PREAMPLIFIER
-* The pair charges its drains from vss and stays in saturation up to about 0.5 V, even at a
-* 0.12 V common mode, where a single StrongARM stack has no headroom. Both drains end at vdd,
-* so no current is left after the decision.
+* The pair charges its drains from vss and stays saturated up to about 0.5 V even at a 0.12 V
+* common mode, where a single StrongARM stack has no headroom. No current flows after a decision.
 xtail tail reset vdd vdd sg13_lv_pmos w=0.15u l=1u           ; weak, keeps the pair near weak inversion
 xinp drain_p inp tail vdd sg13_lv_pmos w=2u l=1u            ; 2 um2 each, 2.2 mV pair sigma
 xinn drain_n inn tail vdd sg13_lv_pmos w=2u l=1u
@@ -25,9 +24,9 @@ xrdp drain_p reset vss vss sg13_lv_nmos w=0.15u l=0.13u
 xrdn drain_n reset vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * KICKBACK CANCELLATION
-* Each input carries a copy of its pair device with source and drain on cancel. Its channel forms
-* when the pair's channel goes and the other way round, so the gate charge of both edges cancels.
-* The pair's channel builds up only as the weak tail charges, so cancel falls through a long device.
+* A copy of each pair device, source and drain on cancel, forms its channel as the pair's goes and
+* the other way round. Cancel falls through a long device because the pair's channel builds up
+* only as the weak tail charges.
 xcnp cancel eval vdd vdd sg13_lv_pmos w=0.7u l=0.13u      ; timed against the drain reset
 xcnn cancel eval cancel_foot vss sg13_lv_nmos w=0.15u l=8u
 xcns cancel_foot enable vss vss sg13_lv_nmos w=0.3u l=0.13u      ; stacked, cuts the leakage while disabled
@@ -35,8 +34,8 @@ xcanp cancel inp cancel vdd sg13_lv_pmos w=2u l=1u
 xcann cancel inn cancel vdd sg13_lv_pmos w=2u l=1u
 
 * LATCH
-* An NMOS StrongARM on the preamplifier's drains, which pass its threshold while the pair is still
-* in saturation, so its own offset is divided by the preamplifier's gain. inp > inn gives low_n low.
+* The preamplifier's drains pass the latch threshold while the pair is still saturated, so the
+* latch offset is divided by the preamplifier gain. inp > inn gives low_n low.
 xfoot foot eval vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2p mid_p drain_p foot vss sg13_lv_nmos w=2u l=1u        ; 3.9 mV pair sigma before the preamplifier gain
 xi2n mid_n drain_n foot vss sg13_lv_nmos w=2u l=1u

@@ -1,37 +1,34 @@
 .subckt wur_trim vdd vss fg_sig fg_ref ib_trim trim0 trim1 trim2 trim3
 
 * STEP LEVEL
-* 1 uA from wur_bias into 50 kohm gives the 50 mV plate step; rppd spread sets the threshold spread
-xrstep ib_trim vss vss rppd w=0.5u l=23.8u b=3
+xrstep ib_trim vss vss rppd w=0.5u l=23.8u b=3  ; 50 kohm, 1 uA gives the 50 mV step
 xcdec ib_trim vss cap_cmim w=18.2u l=18.2u      ; 0.5 pF, holds the step while 120 fF of plates switch
 
 * CODE INPUTS
-xi0 t0b trim0 vdd vss wur_trim_inv
-xi1 t1b trim1 vdd vss wur_trim_inv
-xi2 t2b trim2 vdd vss wur_trim_inv
-xi3 t3b trim3 vdd vss wur_trim_inv
-xj0 t0 t0b vdd vss wur_trim_inv
-xj1 t1 t1b vdd vss wur_trim_inv
-xj2 t2 t2b vdd vss wur_trim_inv
-xj3 t3 t3b vdd vss wur_trim_inv
+xi0 t0b trim0 vdd vss wur_inv
+xi1 t1b trim1 vdd vss wur_inv
+xi2 t2b trim2 vdd vss wur_inv
+xi3 t3b trim3 vdd vss wur_inv
+xj0 t0 t0b vdd vss wur_inv
+xj1 t1 t1b vdd vss wur_inv
+xj2 t2 t2b vdd vss wur_inv
+xj3 t3 t3b vdd vss wur_inv
 
 * REFERENCE SIDE, SWITCHED
-* selected plates move from vss to the step level; the step couples onto fg_ref like a rise of det_n
 xsr0 pr0 t0 t0b ib_trim vss wur_trim_switch
 xsr1 pr1 t1 t1b ib_trim vss wur_trim_switch
 xsr2 pr2 t2 t2b ib_trim vss wur_trim_switch
 xsr3 pr3 t3 t3b ib_trim vss wur_trim_switch
 
 * SIGNAL SIDE, HELD AT VSS
-* equal switches parked on vss so that both gates see the same plates and junctions
+* equal switches, so that both gates see the same plates and junctions
 xss0 ps0 vss vdd ib_trim vss wur_trim_switch
 xss1 ps1 vss vdd ib_trim vss wur_trim_switch
 xss2 ps2 vss vdd ib_trim vss wur_trim_switch
 xss3 ps3 vss vdd ib_trim vss wur_trim_switch
 
 * UNIT CAPACITORS
-* 7.6 fF units (2.2 um square), one instance each so that every unit draws its own mismatch;
-* drawn 6% under 8 fF because the array wiring adds about 6% onto each gate
+* 7.6 fF units, 6% under 8 fF because the array wiring adds about 6% onto each gate
 xcr0a fg_ref pr0 cap_cmim w=2.2u l=2.2u
 xcr1a fg_ref pr1 cap_cmim w=2.2u l=2.2u
 xcr1b fg_ref pr1 cap_cmim w=2.2u l=2.2u
@@ -66,13 +63,7 @@ xcs3h fg_sig ps3 cap_cmim w=2.2u l=2.2u
 
 .ends wur_trim
 
-* plate switch: sel high connects the plate to the step level, low to vss
 .subckt wur_trim_switch plate sel selb step vss
-xmh plate sel step vss sg13_lv_nmos w=0.3u l=0.13u     ; 50 mV across, any small NMOS is on
+xmh plate sel step vss sg13_lv_nmos w=0.3u l=0.13u
 xml plate selb vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends wur_trim_switch
-
-.subckt wur_trim_inv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends wur_trim_inv

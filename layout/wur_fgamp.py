@@ -9,13 +9,13 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev PCells
 
 # DEVICE SIZES (um), as in the schematic
 STAGE = {
-    1: dict(wtop=16, wbot=5.4, wp=11.2, wn=3.2, wtopr=1, wbotr=0.4, wpr=1.4, wnr=0.4, cin=36.47, cf=9.7, csw=0.5),
-    2: dict(wtop=4, wbot=2, wp=4, wn=1, wtopr=1, wbotr=0.5, wpr=2, wnr=0.5, cin=26, cf=7.25, csw=0.3),
+    1: dict(units=7, wbot=5.4, wp=11.2, wn=3.2, wbotr=0.77, wpr=3.2, wnr=0.91, cin=36.47, cf=9.7, csw=0.5),
+    2: dict(units=2, wbot=2, wp=4, wn=1, wbotr=1, wpr=4, wnr=1, cin=26, cf=7.25, csw=0.3),
 }
 L_TOP, L_BOT, L_INV, L_MIN = 4, 0.5, 2, 0.13
 W_CLAMP = 0.15                          # T-switch clamps and power-down clamps
 W_LOGIC_P, W_LOGIC_N = 0.3, 0.15        # control and code inverters
-W_DIODE, L_DIODE = 1, 4                 # local PMOS diode, four units
+W_UNIT, L_UNIT = 2, 4                   # local PMOS diode unit, repeated for every top device
 W_PULLUP = 0.3                          # diode pull-up pair
 W_PLATE = 0.3                           # plate switches
 UNIT = 2.2                              # trim unit cap
@@ -32,6 +32,7 @@ LABEL = 25
 PITCH = 0.5          # tracks and trunks
 WIRE = 0.2
 GAP = 0.8            # active to active in a row
+WELL_GAP = 2.6       # active to active across wells on different nets
 TM = 1.64            # TopMetal1 width and space
 MIM_EDGE = 0.6       # Metal5 plate beyond the MIM
 
@@ -145,9 +146,9 @@ def jog(points):
 
 # TRANSISTORS AND TAPS
 class Mos:
-    def __init__(self, kind, w, l, left, gate, right):
+    def __init__(self, kind, w, l, left, gate, right, well="vdd"):
         self.kind, self.w, self.l = kind, w, l
-        self.left, self.gate, self.right = left, gate, right
+        self.left, self.gate, self.right, self.well = left, gate, right, well
         self.cell = variant("nmos" if kind == "n" else "pmos", w=w, l=l)
         self.active = boxes(self.cell, ACTIV)
         self.width = max(b[2] for b in self.active) - min(b[0] for b in self.active)
@@ -157,7 +158,7 @@ class Mos:
         self.gate_x = (poly[0] + poly[2]) / 2
 
     def mirrored(self, rename):
-        return Mos(self.kind, self.w, self.l, rename(self.right), rename(self.gate), rename(self.left))
+        return Mos(self.kind, self.w, self.l, rename(self.right), rename(self.gate), rename(self.left), rename(self.well))
 
     def draw(self, x, base, side, gates, drains):
         y = base if side < 0 else base - self.height
@@ -181,7 +182,7 @@ class Mos:
 # against the buried layer that the DRC deck derives from a wide well.
 class Tap:
     def __init__(self, kind, net):
-        self.kind, self.net = kind, net
+        self.kind, self.net, self.well = kind, net, net
         self.cell = variant("ptap1", w=0.78, l=0.78) if kind == "n" else None
         self.width = self.height = 0.78 if kind == "n" else 0.6
 
@@ -202,10 +203,16 @@ def row(items, base, side, gates, drains):
     for x, item in items:
         item.draw(x, base, side, gates, drains)
     if items and items[0][1].kind == "p":
+        # one well for each run of neighbours on the same well net
         height = max(item.height for _, item in items)
-        low = min(x for x, _ in items) - 0.31
-        high = max(x + item.width for x, item in items) + 0.31
-        rect(NWELL, low, base + side * 0.31, high, base - side * (height + 0.31))
+        groups = []
+        for x, item in sorted(items, key=lambda placed: placed[0]):
+            if groups and groups[-1][0] == item.well:
+                groups[-1][2] = x + item.width
+            else:
+                groups.append([item.well, x, x + item.width])
+        for _, low, high in groups:
+            rect(NWELL, low - 0.31, base + side * 0.31, high + 0.31, base - side * (height + 0.31))
 
 
 def outward(start, direction, devices):
@@ -241,28 +248,38 @@ class Stage:
 
         # devices, the half-stage ones from the axis outward
         bottom = Mos("n", size["wbot"], L_BOT, "vss", "en", sb)
-        current = Mos("p", size["wtop"], L_TOP, "vdd", "ib_amp", st)
+        # well ties among the top units and substrate ties beside the bottom device, because the
+        # units spread the stage beyond the latch-up tie distance
+        units = [Mos("p", W_UNIT, L_UNIT, "vdd", "ib_amp", st) for _ in range(size["units"])]
+        units = [Tap("p", "vdd")] + units[:len(units) // 2] + [Tap("p", "vdd")] + units[len(units) // 2:] + [Tap("p", "vdd")]
+        span = sum(unit.width for unit in units) + GAP * (len(units) - 1)
         half_n = [Mos("n", size["wn"], L_INV, outp, fgp, sb),
                   Mos("n", size["csw"], L_MIN, midp, self.rst, fgp),
                   Mos("n", size["csw"], L_MIN, outp, self.rst, midp),
                   Mos("n", W_CLAMP, L_MIN, vcl, self.rstb, midp),
                   Mos("n", W_CLAMP, L_MIN, "vss", "enb", outp)]
-        half_p = [Mos("p", size["wp"], L_INV, outp, fgp, st)]
+        half_p = [Mos("p", size["wp"], L_INV, outp, fgp, st, well=st)]
         alone_n_left = [Mos("n", size["wbotr"], L_BOT, "vss", "en", sbr), Mos("n", size["wnr"], L_INV, vcl, vcl, sbr), Tap("n", "vss")]
         alone_n_right = [Mos("n", W_CLAMP, L_MIN, sb, "enb", "vss"), Mos("n", W_CLAMP, L_MIN, sbr, "enb", "vss"),
                          Mos("n", W_CLAMP, L_MIN, vcl, "enb", "vss"), Tap("n", "vss")]
-        alone_p_left = [Mos("p", size["wtopr"], L_TOP, "vdd", "ib_amp", strep), Mos("p", size["wpr"], L_INV, vcl, vcl, strep), Tap("p", "vdd")]
+        replica_p = [Mos("p", size["wpr"], L_INV, vcl, vcl, strep, well=strep), Tap("p", strep)]
+        replica_top = [Mos("p", W_UNIT, L_UNIT, "vdd", "ib_amp", strep), Tap("p", "vdd")]
 
         # x positions; each inverter's PMOS sits over its NMOS, gate on gate
-        inner = -(max(bottom.width, current.width) / 2 + GAP)
+        inner = -(max(bottom.width, span) / 2 + WELL_GAP)
         left_n = outward(inner, -1, half_n)
         left_p = [(left_n[0][0] + half_n[0].gate_x - half_p[0].gate_x, half_p[0])]
-        self.n_items = outward(left_n[-1][0] - GAP, -1, alone_n_left) + left_n + [(-bottom.width / 2, bottom)]
+        self.n_items = outward(left_n[-1][0] - GAP, -1, alone_n_left) + left_n + [(-bottom.width / 2 - GAP - 0.78, Tap("n", "vss")), (-bottom.width / 2, bottom), (bottom.width / 2 + GAP, Tap("n", "vss"))]
         self.n_items += [(-x - item.width, item.mirrored(rename)) for x, item in reversed(left_n)]
         self.n_items += outward(-left_n[-1][0] + GAP, 1, alone_n_right)
-        self.p_items = outward(left_p[-1][0] - GAP, -1, alone_p_left) + left_p + [(-current.width / 2, current)]
+        # the inverter PMOS sit in wells on st and the replica's in one on str, bulk on source,
+        # which lowers their gate voltage and with it the tunnelling current of the floating gates
+        left_tie = outward(left_p[-1][0] - GAP, -1, [Tap("p", st)])
+        left_replica = outward(left_tie[-1][0] - WELL_GAP, -1, replica_p)
+        left_top = outward(left_replica[-1][0] - WELL_GAP, -1, replica_top)
+        self.p_items = left_top + left_replica + left_tie + left_p + outward(-span / 2, 1, units)
         self.p_items += [(-x - item.width, item.mirrored(rename)) for x, item in reversed(left_p)]
-        self.p_items += outward(-left_p[-1][0] + GAP, 1, [Tap("p", "vdd")])
+        self.p_items += outward(-left_p[-1][0] + GAP, 1, [Tap("p", st)])
         self.reach = max(max(abs(x), abs(x + item.width)) for x, item in self.n_items + self.p_items)
         self.x_inv = left_n[0][0] + half_n[0].gate_x
 
@@ -487,7 +504,7 @@ left_n, left_p, left_gates = inverters(CONTROL, -x_logic, -1)
 right_n, right_p, right_gates = inverters(CODE, x_logic, 1)
 middle_n = [Tap("n", "vss")] + SWITCHES[:8] + [Tap("n", "vss")] + SWITCHES[8:] + [Tap("n", "vss")]
 switch_items = outward(-(sum(m.width for m in middle_n) + GAP * (len(middle_n) - 1)) / 2, 1, middle_n)
-diodes = [Mos("p", W_DIODE, L_DIODE, "vdd", "ib_amp", "ib_amp") for _ in range(4)]
+diodes = [Mos("p", W_UNIT, L_UNIT, "vdd", "ib_amp", "ib_amp") for _ in range(2)]
 pullups = [Mos("p", W_PULLUP, L_MIN, "pbo", "en", "ib_amp"), Mos("p", W_PULLUP, L_MIN, "vdd", "en", "pbo")]
 middle_p = diodes + pullups
 middle_items = outward(-(sum(m.width for m in middle_p) + GAP * (len(middle_p) - 1)) / 2, 1, middle_p)
