@@ -32,6 +32,31 @@ lh2n amp_n xamp.fg2n 1e9
 .ac dec 50 1k 100meg
 
 .control
+op
+
+* GATE LEAKAGE
+* At DC each hold inductor carries exactly what its floating gate loses through the devices on it,
+* so this reads the kit's tunnelling current at the stored switching point, extracted core too.
+let leak1p_pa = -1e12*i(lh1p)
+let leak1n_pa = -1e12*i(lh1n)
+let leak2p_pa = -1e12*i(lh2p)
+let leak2n_pa = -1e12*i(lh2n)
+let leak1_pa = max(abs(leak1p_pa), abs(leak1n_pa))
+let leak2_pa = max(abs(leak2p_pa), abs(leak2n_pa))
+echo "leak1p_pa = $&leak1p_pa"
+echo "leak1n_pa = $&leak1n_pa"
+echo "leak2p_pa = $&leak2p_pa"
+echo "leak2n_pa = $&leak2n_pa"
+echo "leak1_pa = $&leak1_pa"
+echo "leak2_pa = $&leak2_pa"
+
+* CLAMP LEVELS
+* each stage's T-switch clamp against its stored positive-side gate
+let clamp1_mv = 1e3*(v(xamp.vcl1) - v(xamp.fg1p))
+let clamp2_mv = 1e3*(v(xamp.vcl2) - v(xamp.fg2p))
+echo "clamp1_mv = $&clamp1_mv"
+echo "clamp2_mv = $&clamp2_mv"
+
 run
 let g = vdb(amp_p, amp_n)
 meas ac gain_db find g at=125k

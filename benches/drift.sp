@@ -1,23 +1,13 @@
-wur floating-gate drift over the 100 us window, input-referred
+wur floating-gate drift over the 100 us window at code 8, leak imbalance on fg1p
 
 * vstep is the plate's step, about 0.2 mV referred to the input
-.param ten=2u code=0 tstep=117u vstep=20m
-.csparam plate_step={vstep}
-.option method=gear reltol=1e-4 klu
-.include $ROOT/benches/receiver.inc
-.include $ROOT/benches/sequencer_cosim.inc
-.include $ROOT/ip/wur_analog.sp
+.param ten=2u code=8 tstep=117u vstep=20m
+.include $ROOT/benches/drift_body.inc
 
-* COMPARATOR
-* present as the load but never clocked or enabled, so its kickback does not enter the reading
-xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 0 0 dout wur_analog
-
-.include $ROOT/benches/split_receiver.inc
-
-.control
-set drift_outp = xana.amp_p
-set drift_outn = xana.amp_n
-.endc
-.include $ROOT/benches/drift_read.inc
+* GATE-CURRENT IMBALANCE
+* The kit's mismatch never varies the gate current, so the imbalance is stated here as an estimate:
+* a bench-only PMOS with a tenth of the stage-1 PMOS's gate area (11.2u/2u) on the signal side's
+* first gate, with source, drain and bulk on the stage's top node, so it carries gate current only.
+xleak xana.xamp.st1 xana.xamp.fg1p xana.xamp.st1 xana.xamp.st1 sg13_lv_pmos w=1.12u l=2u
 
 .end

@@ -1,7 +1,8 @@
-drift reading against an amplifier of known gain and leak
+drift reading against an amplifier of known gain, leak, threshold and common mode
 
-.param tstep=117u vstep=20m gain_true=90 leak=2 scale=100
+.param tstep=117u vstep=20m gain_true=90 leak=2 scale=100 threshold=1.6m level=0.3 top=0.6
 .csparam plate_step={vstep}
+vdd vdd 0 1.2
 
 * CAPACITORS
 * stand-ins named as the kit's cap_cmim, so the reading finds a ratio of exactly scale
@@ -11,25 +12,43 @@ c1 plus minus {1.5e-3*w*l}
 xcin_ref cin_ref 0 cap_cmim w={10u*sqrt(scale)} l={10u*sqrt(scale)}
 rcin_ref cin_ref 0 1k
 
-* SEQUENCER AND TEST STEP
-* the plate's step is vstep, vstep/scale at the input
+* SEQUENCER AND TEST INPUT
+* the plate carries the search's level and the fixed step; both are scale times the input
 vvalid valid 0 pwl(0 0 16u 0 16.001u 1.2)
-vstep step_set 0 pwl(0 0 {tstep} 0 {tstep+10n} {vstep})
+vtrip trip_set 0 dc 0
+vstep step_set trip_set pwl(0 0 {tstep} 0 {tstep+10n} {vstep})
 rstep step_set inj_p 1k
 cstep inj_p 0 10p
 xinj_p inj_p 0 cap_cmim w=10u l=10u
 
 * AMPLIFIER
-* the input-referred leak ramps from valid on; 0.3 us of lag as in the stage-2 output
-braw raw 0 v = {gain_true}*(v(inj_p)/{scale} + {leak}*max(time - 16u, 0))
+* input-referred: the plate, less the threshold, plus a leak ramp from valid on; 0.3 us of lag
+braw raw 0 v = {gain_true}*(v(inj_p)/{scale} - {threshold} + {leak}*max(time - 16u, 0))
 rlag raw lagged 300k
 clag lagged 0 1p
-bp amp_p 0 v = 0.3 + v(lagged)/2
-bn amp_n 0 v = 0.3 - v(lagged)/2
+bp amp_p 0 v = {level} + v(lagged)/2
+bn amp_n 0 v = {level} - v(lagged)/2
+vtop top 0 {top}
+
+* CLOCKED COMPARATOR
+vclk clk 0 pulse(0 1.2 1u 1n 1n 0.5u 1u)
+bdiff above 0 v = v(amp_p) > v(amp_n) ? 1.2 : 0
+aadc [above clk] [above_d clk_d] threshold
+.model threshold adc_bridge in_low=0.6 in_high=0.6
+aflop above_d clk_d zero zero flop_q flop_qb flop
+.model flop d_dff
+azero zero low
+.model low d_pulldown
+adac [flop_q] [dout] level
+.model level dac_bridge out_low=0 out_high=1.2 t_rise=1n t_fall=1n
 
 .control
 set drift_outp = amp_p
 set drift_outn = amp_n
+set drift_top = top
+let search_first = 123u
+let search_stop = 133u
+let search_start = 1.6m
 .endc
 .include $ROOT/benches/drift_read.inc
 
