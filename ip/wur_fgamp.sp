@@ -78,7 +78,7 @@ xtr2 str2 ib_amp vdd vdd sg13_lv_pmos w=2u l=4u
 xbot sb en vss vss sg13_lv_nmos w={wbot} l=0.5u
 
 * INVERTERS
-* l=2u for an inverter gain of 45 to 60 over the corners. The PMOS bulk is on st, which lowers
+* l=2u for an inverter gain of 44 to 60 over the corners. The PMOS bulk is on st, which lowers
 * their gate-source voltage and halves the tunnelling current out of the floating gates.
 xpp outp fgp st st sg13_lv_pmos w={wp} l=2u
 xnp outp fgp sb vss sg13_lv_nmos w={wn} l=2u
@@ -86,8 +86,9 @@ xpn outn fgn st st sg13_lv_pmos w={wp} l=2u
 xnn outn fgn sb vss sg13_lv_nmos w={wn} l=2u
 
 * CLAMP LEVEL
-* A slice of the stage at its current density on one top unit, so vcl sits at the stored gate
-* voltage and the gate-side switch has almost no drain-source voltage in hold.
+* A slice of the stage at its current density on one top unit, so vcl sits near the stored gate
+* voltage and the gate-side switch has little drain-source voltage in hold. The narrow devices
+* of the stage-1 slice hold vcl1 a few millivolts above its gate.
 xbotr sbr en vss vss sg13_lv_nmos w={wbotr} l=0.5u
 xppr vcl vcl str str sg13_lv_pmos w={wpr} l=2u
 xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=2u
