@@ -88,7 +88,8 @@ xnn outn fgn sb vss sg13_lv_nmos w={wn} l=2u
 * CLAMP LEVEL
 * A slice of the stage at its current density on one top unit, so vcl sits near the stored gate
 * voltage and the gate-side switch has little drain-source voltage in hold. The narrow devices
-* of the stage-1 slice hold vcl1 a few millivolts above its gate.
+* of the stage-1 slice hold vcl1 3.6 to 16.5 mV above its gate (amplifier bench, extracted core,
+* fast to slow).
 xbotr sbr en vss vss sg13_lv_nmos w={wbotr} l=0.5u
 xppr vcl vcl str str sg13_lv_pmos w={wpr} l=2u
 xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=2u
