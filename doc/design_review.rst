@@ -253,7 +253,8 @@ copies.
        before the first clock edge, then outputs at 0 V and the rail discharged after ``en``
        falls. ``seqsupply`` and ``standby`` join the crossings.
      - The six ``seqsupply_*`` rows at every corner; ``make crossings`` (Corner crossings,
-       Results).
+       Results), where ``seqsupply_outputs_off`` misses at ff, 1.32 V and -40 C (listed in
+       pending).
    * - D8
      - ``sequencer_cosim`` and ``sequencer_leak`` had no row, so signoff never ran them, and
        R7 named ``sequencer_leak`` as its cover. ``chain_long`` was last run on the
@@ -264,7 +265,7 @@ copies.
        ``sequencer_wake`` move to a configuration outside ``signoff/``, run by
        ``make chain-long`` and ``make sequencer-wake``.
      - This table names only runs that happen. ``make chain-long`` at typ, slow and fast on
-       the drawn core has not been run yet (listed in pending).
+       the extracted core, recorded in the README (Results).
    * - D11
      - Most comments in ``ip/`` and ``benches/`` were sentences rather than labels, comments
        retold history, some gave wrong values, and the same figures stood in the README,

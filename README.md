@@ -19,7 +19,7 @@ low) rests at 0 V while it is reset or unpowered.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every corner with its
+The [datasheet](doc/datasheet.md) holds every row at every corner with its
 bench and netlist, the model's parameters and its plots. `make datasheet` writes it from the
 value tables of the last CI run (copied into `doc/values/` by `make values`) and from the model.
 
@@ -48,14 +48,12 @@ signoff/devwakereceiver.toml`, with the bench that printed each:
 
 For sampled rows the two ends of mean plus or minus 3 sigma are given. The project's own rows
 (detector, noise, gain and bandwidth, threshold, reset settling, comparator) and the crossings'
-rows are in the datasheet; the crossings themselves are in `doc/crossings.md`.
+rows are in the datasheet, and the crossings in Corner crossings.
 
-The model's trip power comes from the block benches at the same corner; the transistors' comes
-from single-bit chain runs at -40 and -46 dBm, whose input-referred margin at stage 1's output
-is interpolated by square law. Those runs read the detector level within
-0.2% (ratio 1.0014 at typ, 0.9996 at slow) of the detector driving the amplifier in hold at the detector bench's step. The
-detector bench's own 2 pF load reads about 6% higher than that, so the model takes the loaded
-level.
+The model's trip power comes from the block benches at the same corner, and the transistors'
+from single-bit chain runs at -40 and -46 dBm, interpolated by square law. Those runs are held
+to the level of the detector driving the amplifier in hold (`trip_detector_level`), because the
+detector bench's own 2 pF load reads about 6% higher.
 
 The drawn core alone is signed off by `signoff run signoff/wur_fgamp.toml` (kind analog): zero
 DRC errors, an LVS match of 132 devices and 15 ports, 1.56 pF of extracted wiring and
@@ -65,13 +63,16 @@ DRC errors, an LVS match of 132 devices and 15 ports, 1.56 pF of extracted wirin
 
 Four faults are planted, each a patch that signoff applies to a copy, and each is caught in the
 CI run: the supply header driven by the wrong polarity (fails `powerdown_current`), the trim
-mirror at half its width (fails `threshold_step`, a figure of the model), the trim bus drawn
+mirror at half its width (fails `threshold_step`, a block row), the trim bus drawn
 onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (fails
 `sequencer_bench`).
 
-`make chain-long CORNER=typ` (16 bits, 0101100111010010 from `valid`) decoded every bit with
-`wakeup_us` 15.0 on the earlier, fully schematic circuit. It has not been run since the core was
-drawn, nor at slow or fast.
+`make chain-long` and `make sequencer-wake` run long records outside CI from
+`long/devwakereceiver.toml`, which includes the models configuration. `make chain-long`
+sends 16 bits (0101100111010010 from `valid`) at -40 dBm. On 2026-12-23, on the circuit of commit aee1c0a with
+the extracted core, it decoded every bit with `wakeup_us` 15.0 at typ, slow and fast. It ran at
+the `xtrtol` of 30 that the chain decks share, which reads the detector level low (Design
+review, D5).
 
 The rows still open, with their reasons and figures, are listed in `signoff/pending`, which CI
 prints.
@@ -99,11 +100,12 @@ The test command is `make check`.
 | Target | Job |
 |---|---|
 | `make chain CORNER=typ` | chain at one corner (typ, slow or fast) |
-| `make chain-long CORNER=typ` | chain with 16 bits |
+| `make chain-long CORNER=typ` | chain with 16 bits, outside CI |
+| `make sequencer-wake CORNER=typ` | the kit-cell sequencer clocked on its switched rail, outside CI |
 | `make mismatch CORNER=typ` | 30 offset samples |
 | `make layout` | draws the amplifier core into `build/layout/wur_fgamp.gds` (`$PYTHON_EXE` with the klayout module) |
 | `make extract CORNER=typ` | extracts the core and reruns `offset` and `drift` on it at that corner |
-| `make crossings` | each block's shortest bench at the five corner crossings, outside CI (`doc/crossings.md`) |
+| `make crossings JOBS=2` | each block's shortest bench, the supply switch and power-down at the five corner crossings, outside CI, about 12 minutes on two processes |
 | `make check` | builds the sequencer image, the kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
 | `make rtl`, `make synth` | the Icarus image for d_cosim and the kit-cell netlist |
 | `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |
@@ -122,6 +124,7 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | `current` | 3.7 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
 | `detector_loaded` | 113 to 126 s | the detector driving the amplifier in hold |
 | `standby` | 81 to 97 s | one run a corner |
+| `seqsupply` | 40 to 70 s | one run a corner, from a `signoff sim` run of each |
 | `flow` | 80 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |
 | `detector` | 60 to 66 s | three copies of the match in one run |
 | `drift` | 27 to 32 s a sample | 10 samples at fast |
@@ -130,8 +133,8 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | `threshold` | 20 to 24 s | |
 | `comparator` | 21 to 32 s | |
 | `noise`, `bias`, `amplifier`, `stability`, `sequencer` | 2 s or less | |
-| `sequencer_wake` | about 15 min | outside CI (no row uses it); steps held to 0.25 ns; stops at slow |
-| `chain_long` | 22 min | typ, 16 bits, a make target outside CI, run before the core was drawn |
+| `sequencer_wake` | about 15 min | `make sequencer-wake`, outside CI; steps held to 0.25 ns; stops at slow |
+| `chain_long` | 19.5 min | `make chain-long` at each corner, outside CI |
 
 The whole `.ci/run` took 17.4 minutes on 8 cores (`signoff run` with six jobs): 16.0 minutes
 for the rows of `signoff/devwakereceiver.toml`, 59 s for its three planted faults and 12 s of checks on
@@ -139,6 +142,7 @@ the drawn core's own configuration.
 
 ## Documents
 
-- `doc/design_review.rst`: the review's findings and the run that covers each.
-- `doc/design_notes.md`: design failures met so far, with cause and fix.
-- `doc/crossings.md`: each block's shortest bench at the corner crossings.
+- [Datasheet](doc/datasheet.md): every row at every corner, the model and the open items.
+- [Design review](doc/design_review.rst): the findings and the run that covers each.
+- [Design notes](doc/design_notes.md): design failures met so far, with cause, fix and the figure that decided it.
+- [Corner crossings](doc/crossings.md): each block's shortest bench at the crossings, with its misses.
