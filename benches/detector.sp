@@ -1,4 +1,4 @@
-wur detector level at -40 dBm through the L-match, tuned and detuned, and settling after bias_en
+wur detector level at -40 dBm into the amplifier in hold, tuned and detuned, and settling after bias_en
 
 .include $ROOT/benches/lmatch.inc
 
@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 vdig vdg 0 {vdd}
 
 * TIMING
-.param t_en=1u t_rf=9.2u t_end=10u
+* bias_en rises at t_en and the resets open 8 us and 9 us later, as the sequencer orders them
+.param t_en=1u t_rst1=9u t_rst2=10u t_rf=11u t_end=11.8u
 .param c_node=0.24p      ; pad and ESD 0.2 pF plus the detector's 40 fF
 
 * REFERENCE
@@ -17,10 +18,17 @@ xmr1 iref_t irp vdd vdd sg13_lv_pmos w=2u l=10u
 xmr2 iref_h irp vdd vdd sg13_lv_pmos w=2u l=10u
 xmr3 iref_l irp vdd vdd sg13_lv_pmos w=2u l=10u
 
-* ENABLE
+* ENABLE AND RESETS
+* kit inverters give every control pin a real edge; the resets are active low
 ven en_src 0 pulse(0 {vdd} {t_en} 1n 1n 1 2)
 xen1 en_b en_src vdg 0 sg13g2_inv_1
 xen2 bias_en en_b vdg 0 sg13g2_inv_1
+vr1 r1_src 0 pwl(0 0 {t_rst1} 0 {t_rst1+1n} {vdd})
+xr1a r1_b r1_src vdg 0 sg13g2_inv_1
+xr1b rst1_n r1_b vdg 0 sg13g2_inv_1
+vr2 r2_src 0 pwl(0 0 {t_rst2} 0 {t_rst2+1n} {vdd})
+xr2a r2_b r2_src vdg 0 sg13g2_inv_1
+xr2b rst2_n r2_b vdg 0 sg13g2_inv_1
 
 * CARRIER
 * -40 dBm available from 50 ohm is 6.32 mV peak EMF
@@ -33,80 +41,100 @@ vrf emf 0 sin(0 6.32m 868meg {t_rf} 0)
 vtick tick 0 pwl(0 0 {t_tick} 1 {2*t_tick} 0 r=0 td={t_rf})
 rtick tick 0 1k
 
-* TUNED
-rs_t emf src_t 50
-xm_t src_t rf_t wur_lmatch cpad={c_node-40f}
-xb_t vdd 0 iref_t bias_en ibd_t ibt_t iba_t wur_bias
+* ONE RECEIVER FRONT END
+* The detector drives Cin into the floating gates of the amplifier in hold, with the disabled
+* comparator and the wire estimates of wur_analog, so the carrier ripple left on det_p is the
+* receiver's own. A load of 2 pF to vss instead read 6 to 7% high.
+.subckt front_end emf vdd vdd_det iref bias_en rst1_n rst2_n ib_out ib_in det_p det_n cpad=0.2p
+rs emf src 50
+xm src rf wur_lmatch cpad={cpad}
+xb vdd 0 iref bias_en ib_out ib_trim ib_amp wur_bias
+xd vdd_det 0 rf ib_in bias_en det_p det_n wur_detector
+xamp vdd 0 det_p det_n ib_amp ib_trim bias_en rst1_n rst2_n 0 0 0 0 amp_p amp_n wur_fgamp
+xcmp vdd 0 amp_p amp_n 0 0 dout wur_comparator
+cwdp det_p 0 10f
+cwdn det_n 0 10f
+cwap amp_p 0 5f
+cwan amp_n 0 5f
+cwib ib_in 0 10f
+cwit ib_trim 0 10f
+cwia ib_amp 0 10f
+.ends front_end
+
+* TUNED, 10% HIGH AND 10% LOW NODE CAPACITANCE
+xt emf vdd vdx_t iref_t bias_en rst1_n rst2_n ibd_t ibdx_t p_t n_t front_end cpad={c_node-40f}
 vmd_t ibd_t ibdx_t 0
 vmv_t vdd vdx_t 0
-xd_t vdx_t 0 rf_t ibdx_t bias_en p_t n_t wur_detector
-xcp_t p_t 0 cap_cmim w=36.47u l=36.47u
-xcn_t n_t 0 cap_cmim w=36.47u l=36.47u
-xrt_t ibt_t 0 0 rppd w=0.5u l=23.8u b=3
-
-* NODE CAPACITANCE 10% HIGH
-rs_h emf src_h 50
-xm_h src_h rf_h wur_lmatch cpad={c_node*1.1-40f}
-xb_h vdd 0 iref_h bias_en ibd_h ibt_h iba_h wur_bias
-xd_h vdd 0 rf_h ibd_h bias_en p_h n_h wur_detector
-xcp_h p_h 0 cap_cmim w=36.47u l=36.47u
-xcn_h n_h 0 cap_cmim w=36.47u l=36.47u
-xrt_h ibt_h 0 0 rppd w=0.5u l=23.8u b=3
-
-* NODE CAPACITANCE 10% LOW
-rs_l emf src_l 50
-xm_l src_l rf_l wur_lmatch cpad={c_node*0.9-40f}
-xb_l vdd 0 iref_l bias_en ibd_l ibt_l iba_l wur_bias
-xd_l vdd 0 rf_l ibd_l bias_en p_l n_l wur_detector
-xcp_l p_l 0 cap_cmim w=36.47u l=36.47u
-xcn_l n_l 0 cap_cmim w=36.47u l=36.47u
-xrt_l ibt_l 0 0 rppd w=0.5u l=23.8u b=3
+xh emf vdd vdd iref_h bias_en rst1_n rst2_n ibd_h ibd_h p_h n_h front_end cpad={c_node*1.1-40f}
+xl emf vdd vdd iref_l bias_en rst1_n rst2_n ibd_l ibd_l p_l n_l front_end cpad={c_node*0.9-40f}
 
 * trap, because gear damps the match's ringing and read the level 3% low even at twice the tick rate
 .option method=trap reltol=1e-4
 .tran 1n {t_end}
 
 .control
-save p_t n_t p_h n_h p_l n_l xd_t.gs ibdx_t i(vmd_t) i(vmv_t)
+save p_t n_t p_h n_h p_l n_l xt.xd.gs ibdx_t i(vmd_t) i(vmv_t)
 run
 
 * LEVELS
+* 0.4 to 0.8 us into the carrier, less the 0.5 us before it; a failed measure prints nothing
 let d_t = v(p_t) - v(n_t)
 let d_h = v(p_h) - v(n_h)
 let d_l = v(p_l) - v(n_l)
-meas tran off_t avg d_t from=8.7u to=9.2u
-meas tran off_h avg d_h from=8.7u to=9.2u
-meas tran off_l avg d_l from=8.7u to=9.2u
-meas tran on_t avg d_t from=9.6u to=10u
-meas tran on_h avg d_h from=9.6u to=10u
-meas tran on_l avg d_l from=9.6u to=10u
-let level_mv = (on_t - off_t)*1e3
-let level_hi_mv = (on_h - off_h)*1e3
-let level_lo_mv = (on_l - off_l)*1e3
+let off_t = 1e3
+let off_h = 1e3
+let off_l = 1e3
+let on_t = 1e3
+let on_h = 1e3
+let on_l = 1e3
+meas tran off_t avg d_t from=10.5u to=11u
+meas tran off_h avg d_h from=10.5u to=11u
+meas tran off_l avg d_l from=10.5u to=11u
+meas tran on_t avg d_t from=11.4u to=11.8u
+meas tran on_h avg d_h from=11.4u to=11.8u
+meas tran on_l avg d_l from=11.4u to=11.8u
+let levels = vector(6)
+let levels[0] = off_t
+let levels[1] = off_h
+let levels[2] = off_l
+let levels[3] = on_t
+let levels[4] = on_h
+let levels[5] = on_l
+let t_last = time[length(time) - 1]
+if (vecmax(abs(levels)) lt 1) and (t_last gt 11.79u)
+  let level_mv = (on_t - off_t)*1e3
+  let level_hi_mv = (on_h - off_h)*1e3
+  let level_lo_mv = (on_l - off_l)*1e3
+  echo "level_mv = $&level_mv"
+  echo "level_hi_mv = $&level_hi_mv"
+  echo "level_lo_mv = $&level_lo_mv"
+end
 
-* SETTLING
-* 2 us, 7.5 us and 8 us after bias_en
+* WAKE-UP
+* gate and outputs from 2 us after bias_en to rst1
 meas tran d_wake find d_t at=3u
-meas tran d_early find d_t at=8.5u
-meas tran d_late find d_t at=9u
-meas tran g_wake find v(xd_t.gs) at=3u
-meas tran g_late find v(xd_t.gs) at=9u
-let settle_uv = abs(d_late - d_early)*1e6
-let wake_uv = abs(d_late - d_wake)*1e6
-let gate_wake_mv = abs(g_late - g_wake)*1e3
+meas tran d_rst1 find d_t at=9u
+meas tran g_wake find v(xt.xd.gs) at=3u
+meas tran g_rst1 find v(xt.xd.gs) at=9u
+let wake_uv = abs(d_rst1 - d_wake)*1e6
+let gate_wake_mv = abs(g_rst1 - g_wake)*1e3
+echo "wake_uv = $&wake_uv"
+echo "gate_wake_mv = $&gate_wake_mv"
 
 * CURRENT
 let i_det = i(vmd_t) + i(vmv_t)
-meas tran i_avg avg i_det from=8.7u to=9.2u
+meas tran i_avg avg i_det from=10.5u to=11u
 let idet_ua = i_avg*1e6
-
-echo "level_mv = $&level_mv"
-echo "level_hi_mv = $&level_hi_mv"
-echo "level_lo_mv = $&level_lo_mv"
-echo "settle_uv = $&settle_uv"
-echo "wake_uv = $&wake_uv"
-echo "gate_wake_mv = $&gate_wake_mv"
 echo "idet_ua = $&idet_ua"
+
+* GATE SETTLING
+* each output 7.5 us after bias_en against its own value at rst1, 8 us after
+set settle_p = p_t
+set settle_n = n_t
+set settle_name = settle_uv
+let settle_from = 8.5u
+let settle_to = 9u
 .endc
+.include $ROOT/benches/settle_read.inc
 
 .end

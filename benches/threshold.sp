@@ -35,30 +35,37 @@ resume
 let last = length(v(dout)) - 1
 let dout_18 = v(dout)[last] gt v(vdd)[last]/2
 
-* RESET SETTLING
-* change of each stored switching-point difference over the last 0.4 us before its release
-let fg1_diff = v(xana.xamp.fg1p) - v(xana.xamp.fg1n)
-let fg2_diff = v(xana.xamp.fg2p) - v(xana.xamp.fg2n)
-meas tran s1a find fg1_diff at=11.5u
-meas tran s1b find fg1_diff at=11.9u
-meas tran s2a find fg2_diff at=12.5u
-meas tran s2b find fg2_diff at=12.9u
 meas tran valid_at_search find v(valid) at=17u
-let settle1_uv = 1e6*abs(s1b - s1a)
-let settle2_uv = 1e6*abs(s2b - s2a)
 
 if valid_at_search gt 0.5
   echo "step_mv = $&step_mv"
   echo "dout_14 = $&dout_14"
   echo "dout_18 = $&dout_18"
 end
-echo "settle1_uv = $&settle1_uv"
-echo "settle2_uv = $&settle2_uv"
 set step1_p = xana.xamp.out1p
 set step1_n = xana.xamp.out1n
 set step2_p = xana.amp_p
 set step2_n = xana.amp_n
 .endc
 .include $ROOT/benches/trim_overshoot.inc
+
+* RESET SETTLING
+* each floating gate over the last 0.4 us before its reset opens (rst1 at 12 us, rst2 at 13 us)
+.control
+set settle_p = xana.xamp.fg1p
+set settle_n = xana.xamp.fg1n
+set settle_name = settle1_uv
+let settle_from = 11.5u
+let settle_to = 11.9u
+.endc
+.include $ROOT/benches/settle_read.inc
+.control
+set settle_p = xana.xamp.fg2p
+set settle_n = xana.xamp.fg2n
+set settle_name = settle2_uv
+let settle_from = 12.5u
+let settle_to = 12.9u
+.endc
+.include $ROOT/benches/settle_read.inc
 
 .end
