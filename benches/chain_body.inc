@@ -13,11 +13,28 @@ xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en d
 cload dout 0 5f
 
 .control
-* trtol 30 keeps the run near 5.5 minutes; the detector level then reads about 26% below the
-* detector bench's finer step, so the chain decodes with less signal than the circuit gives
-set xtrtol=30
-save en clk valid dout
+* STEP CONTROL
+* ngspice drops trtol to 1 for the d_cosim sequencer, which costs many times the run time. The
+* detector rectifies the carrier, so a loose step reads its level low; at 10
+* the row chain_detector_level holds the chain's level to the detector bench's.
+set xtrtol=10
+save en clk valid dout xrx.det_p xrx.det_n
 tran 10n $&tstop
+
+* DETECTOR LEVEL
+* from 1.6 us into the first '1' to its centre, against the 0.5 us before the bit
+set level_p = xrx.det_p
+set level_n = xrx.det_n
+set level_name = det_level_mv
+let level_off_from = t_one - 0.5u
+let level_off_to = t_one
+let level_on_from = t_one + 1.6u
+let level_on_to = t_one + 2u
+.endc
+.include $ROOT/benches/level_read.inc
+
+.control
+* DECISIONS
 linearize en clk valid dout
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 wur receiver chain, 16 bits at -40 dBm from valid
 
 .param ten=2u code=8 emf=6.325m
-.csparam tstop=81u
+.csparam tstop=81u t_one={ten+18u}
 .option method=trap reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/lmatch.inc
