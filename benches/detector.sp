@@ -43,8 +43,8 @@ rtick tick 0 1k
 
 * ONE RECEIVER FRONT END
 * The detector drives Cin into the floating gates of the amplifier in hold, with the disabled
-* comparator and the wire estimates of wur_analog, so the carrier ripple left on det_p is the
-* receiver's own. A load of 2 pF to vss instead read 6 to 7% high.
+* comparator and the wire estimates of wur_analog, so the carrier ripple left on det_p and on
+* the gate bias node is the receiver's own.
 .subckt front_end emf vdd vdd_det iref bias_en rst1_n rst2_n ib_out ib_in det_p det_n cpad=0.2p
 rs emf src 50
 xm src rf wur_lmatch cpad={cpad}
