@@ -15,8 +15,8 @@ cload dout 0 5f
 .control
 * STEP CONTROL
 * ngspice drops trtol to 1 for the d_cosim sequencer, which costs many times the run time. The
-* detector rectifies the carrier, so a loose step reads its level low; at 10
-* the row chain_detector_level holds the chain's level to the detector bench's.
+* detector rectifies the carrier, so a loose step reads its level low. At 10 the chain's level
+* stays within the 3% of chain_detector_level of the detector into the amplifier in hold.
 set xtrtol=10
 save en clk valid dout xrx.det_p xrx.det_n
 tran 10n $&tstop
