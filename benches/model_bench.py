@@ -33,7 +33,6 @@ RUNS = {
     "trip_high": ("benches/model_trip.sp", {"emf": wur_model.emf_volts(model_trip.HIGH_DBM)}, TRIP_FIGURES),
     "trip_low": ("benches/model_trip.sp", {"emf": wur_model.emf_volts(model_trip.LOW_DBM)}, TRIP_FIGURES),
     "detector_loaded": ("benches/model_detector.sp", {}, ["level_mv"]),
-    "detector": ("benches/detector.sp", {}, ["level_mv"]),
     "drift": ("benches/drift.sp", {}, ["drift_mv"]),
     "threshold": ("benches/threshold.sp", {}, ["step_mv"]),
     "offset": ("benches/offset.sp", {}, ["residual_mv"]),
@@ -161,10 +160,9 @@ def main():
     pool = ThreadPoolExecutor(max_workers=JOBS)
     try:
         # Model agreement is judged at the locked corners only, so the variants (slow at 85 C for
-        # the sensitivity) skip the two trip runs, which take most of the time, and the detector
-        # bench, which is only compared with them.
+        # the sensitivity) skip the two trip runs, which take most of the time.
         trips = at_locked_corner(environment)
-        names = [name for name in RUNS if trips or name not in ("trip_high", "trip_low", "detector")]
+        names = [name for name in RUNS if trips or name not in ("trip_high", "trip_low")]
         jobs = [pool.submit(run_deck, name, environment) for name in names]
         for job in as_completed(jobs):
             name, values, spent = job.result()
@@ -194,16 +192,11 @@ def main():
         return 0
 
     # DETECTOR LEVEL OF THE TRIP RUNS
-    # The ratio compares the trip run's step with the detector bench's on the same load. The
-    # detector bench's 2 pF to vss holds det_p at the carrier better than Cin into the floating
-    # gate, so its own level is printed beside, and not held to the trip run.
+    # against the detector into the amplifier in hold at the detector bench's step
     high, low = figures["trip_high"], figures["trip_low"]
-    bench = figures["detector"]["level_mv"]
     print(f"trip_level_mv = {high['level_mv']:.5g}")
     print(f"detector_loaded_level_mv = {p.detector_level_mv:.5g}")
     print(f"trip_level_ratio = {high['level_mv'] / p.detector_level_mv:.4f}")
-    print(f"detector_bench_level_mv = {bench:.5g}")
-    print(f"detector_bench_ratio = {high['level_mv'] / bench:.4f}")
     print(f"trip_level_low_mv = {low['level_mv']:.5g}")
 
     # TRANSISTOR TRIP

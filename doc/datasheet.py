@@ -27,7 +27,7 @@ NETLIST = {
     "noise": "extracted core (estimate)",
     "amplifier": "extracted core",
     "stability": "schematic stages",
-    "detector": "schematic",
+    "detector": "extracted core",
     "detector_loaded": "extracted core",
     "bias": "schematic",
     "comparator": "schematic",

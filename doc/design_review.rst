@@ -245,6 +245,50 @@ copies.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - Fast: each first floating gate leaks about 46 pA through the stage-1 PMOS, and the kit's
+       mismatch never varies gate current, so the drift row could not see the imbalance; stage 2
+       climbs toward the edge of saturation at ff, 1.08 V, 85 C.
+     - Hidden failure of the drift row
+     - The imbalance is stated in the bench as an estimate (a bench PMOS of a tenth of the
+       stage-1 PMOS's gate area on each first gate in turn); the inverter PMOS bulk moved onto
+       the starve node, which halves the gate leakage.
+     - ``drift`` and ``drift_replica`` at fast, 10 samples, code 8, with a trip search at the
+       end of the window; ``first_gate_leak`` (``amplifier`` at fast, gate currents printed at
+       every corner); ``stage2_common_mode_end`` at ff, 1.08 V, 85 C.
+   * - D2
+     - ``detector_gate_settling``, ``reset_settling_stage1`` and ``reset_settling_stage2`` read
+       the difference of matched halves without mismatch, so a loop a hundred times slower
+       reads the same.
+     - Rows cannot fail
+     - Each node and their difference are read against the node's own value at the end of the
+       window (``benches/settle_read.inc``); limits unchanged.
+     - The three rows at every corner; ``tests/test_settle_read.py``, in which a node with a
+       hundredfold time constant fails.
+   * - D3
+     - The stage-1 top device (16u/4u) against four 1u/4u diode units gave 1.64 to 1.67 uA an
+       inverter instead of 2 uA, and the clamp replica ran at a higher current density, 17 to
+       31 mV above the stored gate.
+     - Costs noise margin and hold leakage
+     - Every top device is built from the diode's own unit as separate instances; each clamp
+       replica is a slice of its stage at the same lengths and current density; comments give
+       the measured currents.
+     - ``bias`` (stage and clamp currents printed); ``clamp_level_stage1`` and
+       ``clamp_level_stage2`` at every corner (``amplifier``).
+   * - D5
+     - ``chain`` at ``xtrtol=30`` read the detector 8% below ``detector_loaded``.
+     - Binding rows rest on an unconverged transient
+     - Every chain deck sets ``xtrtol=10`` in the shared body; ``chain`` runs the
+       ``detector_loaded`` deck beside it and prints the ratio of the levels at its first '1'.
+     - ``chain_detector_level`` at every corner, with ``chain_decode`` and ``wakeup_time``.
+   * - D6
+     - The detector rows loaded each output with 2 pF, which read 6 to 7% above the amplifier
+       in hold.
+     - Costs about 6% of the detector figures
+     - Every copy in ``detector`` drives the amplifier in hold with the receiver's wire
+       estimates.
+     - ``detector_level``, ``detector_level_detuned_high`` and ``detector_level_detuned_low``
+       at every corner.
    * - D7
      - ``make crossings`` ran every block but ``wur_seqsupply``, whose rail once emptied before
        its reset at slow and left an output at 170 mV.

@@ -24,9 +24,21 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Operating point at slow in power-down.** With every block off at -40 C, the stage outputs, the bottom starve nodes and the T-switch clamp level had no DC path but off currents, and through the closed resets neither had the floating gates. The first `threshold` run at slow stopped with a singular matrix at `fg2p`, and once the outputs were clamped any small change elsewhere still stopped it. Each of these nodes now has a minimum NMOS to `vss` that is on only in power-down.
 
-**Stage-1 noise.** With 20 kohm gate resistors, sigma was still 86.9 uV at typ and 98.2 uV at fast in `noise` on the extracted core, and the stage-1 inverter pairs gave about 56 uV of the band term at fast, with the same noise frozen into stage 2 at `rst2`. Stage 1 now runs a 16u top device at l=2u, stage 2 runs 0.5 uA at l=2u with Cin2 of 1 pF, and every corner and crossing is under 80 uV. The change costs about 3 uA of active current.
+**Stage-1 noise.** With 20 kohm gate resistors, sigma was still 86.9 uV at typ and 98.2 uV at fast in `noise` on the extracted core, and the stage-1 inverter pairs gave about 56 uV of the band term at fast, with the same noise frozen into stage 2 at `rst2`. Stage 1 got a wider top device (now seven 2u/4u units) at l=2u, stage 2 runs 0.5 uA at l=2u with Cin2 of 1 pF, and every corner and crossing is under 80 uV. The change costs about 3 uA of active current.
 
 **Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings.
+
+**Stage current and mirror units.** The stage-1 top device was one 16u/4u device against a diode of four 1u/4u units. The 1 um units conduct more per width, so each stage-1 inverter carried 1.64 to 1.67 uA instead of the 2 uA that its comment claimed, and stage 2 carried 0.445 uA. The diode is now two 2u/4u units, and every top device is built from that unit as separate instances (seven for stage 1, two for stage 2, one for each clamp replica). `bias` loads the top units with both stages in reset and prints each inverter's current. The extra current raised `active_ua` at typ (datasheet, Results).
+
+**Clamp level above the stored gate.** The clamp replica (1u/4u top, 0.4u NMOS) ran at a higher current density than the inverters and sat 17 mV (typ) and 31 mV (slow) above the stored gate, so the gate-side switch saw up to 1.5 thermal voltages in hold. Each clamp replica is now a slice of its stage on one top unit, at the stage's lengths and current density. Stage 2's slice is a whole inverter and sits within 0.05 mV of `fg2p`. Stage 1's slice needs 0.91u and 0.77u devices against 3.2u and 5.4u, and narrow-width effects leave it 3.6 to 16.5 mV above `fg1p` over the corners (`amplifier`, extracted core). A slice on two units gave 6.5 mV at typ and 8.5 mV at slow on the schematic but costs 0.5 uA, and was not adopted. The rows `clamp_level_stage1` and `clamp_level_stage2` hold both within 20 mV.
+
+**Floating-gate leakage and drift.** The kit's tunnelling model takes about 46 pA from each first floating gate at fast, but its mismatch never varies gate current, so the drift row could not see a leak imbalance. `drift` and `drift_replica` now run at code 8 with a bench PMOS of a tenth of the stage-1 PMOS's gate area on one first gate, with its source, drain and bulk on the stage's top node. Both its source and drain sit a full gate-source voltage from the gate, while the stage PMOS's drain sits near it, so this device carried about 13 pA, nearly three times the 10% share that the budget assumed. That is the estimate the rows carry. Three attempts at fast, all with 10 samples unless noted:
+
+- Attempt 1, mirror units and the PMOS bulk on `vdd`: drift read 0.66 to 0.73 mV with the leak on `fg1p` (9 samples) and -0.54 and -0.56 mV on `fg1n` (2 samples); gate leak 44.9 pA on the schematic.
+- Attempt 2, stage-1 PMOS at 5.6u/2u: the gate leak fell only to 33.2 pA, because the narrower device needs more gate-source voltage, and noise sigma rose to 80.4 uV. Rejected before a drift run.
+- Attempt 3, the inverter PMOS bulk on the starve node `st` (and the replica's on `str`): the body effect lowers the gate-source voltage, and the first-gate leak fell to 18.3 pA (`amplifier`, extracted). Both drift rows and `stage2_common_mode_end` are met, with the least margin of any row on the `fg1p` side (datasheet, Results).
+
+**Selecting the leaking gate in one deck.** `m=0` on the bench device stopped every mismatch sample with an unknown parameter. A multiplier of 1e-6 gave 'Parameter FACTUO is out of bounds' and a segmentation fault in 3 of 20 samples at fast. `alterparam` with `reset` breaks the d_cosim sequencer ('mismatched co-simulator input counts'), and B sources driving the device's terminals railed stage 2. The two sides are therefore two decks on one shared body (`drift_body.inc`).
 
 ## Layout of the core
 
@@ -39,6 +51,8 @@ These notes keep the design failures met so far, each with its cause, its fix an
 **TopMetal1 spacing after a Cf change.** A trial with Cf1 at 12.5 um left 1.45 um of TopMetal1 between the Cf1 plate and the floating-gate strip (TM1.b), since the PCell's plate reaches past its MIM. The Cf1 column now sits 2.7 um from the strip.
 
 **Threshold raised by the array wiring.** On the extracted core the code-8 threshold read 1.697, 1.773 and 1.582 mV at typ, slow and fast against 1.603, 1.705 and 1.489 mV on the schematic (`threshold`), and +1.8 mV read `dout` low at slow. The straps and plate lines add about 4 fF onto each gate beside each bit-3 plate, about 6% of the units. The units are now drawn at 2.2 um (7.6 fF).
+
+**Latch-up ties after the units.** The row of top units widened stage 1, and DRC found P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b); splitting the inverter PMOS into wells on `st` gave one more LU.a. Well ties now sit at both ends and in the middle of each unit group, with substrate ties beside each bottom device.
 
 ## Comparator
 
@@ -73,7 +87,7 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Carrier step.** In `detector` the default step gave about 7 points a carrier cycle and read the match 33% low (typ). With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
 
-**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, about 55 points a carrier cycle, and the first `chain` run at typ did not finish within 12 minutes. At `xtrtol` 30 a run at typ takes about 5.5 minutes, but a copy of the deck read the detector level 7.4 mV against 10.1 mV in `detector` at typ. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4.
+**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, about 55 points a carrier cycle, and the first `chain` run at typ did not finish within 12 minutes. At `xtrtol` 30 a run at typ takes about 5.5 minutes, but a copy of the deck read the detector level 7.4 mV against 10.1 mV in `detector` at typ. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4. That step read the level 8% low, and the chain now runs at 10 (Chain step, below).
 
 **Control variable named like a node.** In the trip search's own test the stand-in comparator's output node was named `decided`, like the search's variable, and the search read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. No bench names a node like a variable of the search.
 
@@ -93,11 +107,19 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Benches that never ran.** `sequencer_cosim` and `sequencer_leak` stood in the models configuration with no row, so signoff never ran them, and the review table named `sequencer_leak` as a cover. `seqsupply` took the place of the first, with rows at every corner, and the second was removed because `standby` runs the same kit cells behind the switch. The long records `chain_long` and `sequencer_wake` moved to `long/devwakereceiver.toml`, outside CI.
 
+**Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates still move up to about 185 uV at fast over the last 0.4 us of their reset against the 200 uV row: the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only.
+
+**Chain step.** At `xtrtol` 7, 10 and 14 the chain read the detector level at its first '1' as 7.929, 7.885 and 7.782 mV, in 533, 468 and 390 s (typ, three runs side by side, extracted core), against 7.83 mV in `detector_loaded`. The chain decks now take 10, and `chain` runs the `detector_loaded` deck beside the chain at the same corner, so `chain_detector_level` holds their ratio within 3%.
+
+**Detector rows loaded with 2 pF.** The detector bench loaded each output with 2 pF to `vss`, which read 6 to 7% above the receiver's own level. Every copy in `detector` now drives the amplifier in hold with the disabled comparator and `wur_analog`'s wire estimates, and the resets open 8 and 9 us after `bias_en`. The run takes about 6 minutes at typ and fast and 10 at slow, against about 1 minute before.
+
+**Wire estimate on the gate bias node.** The loaded `detector` reads about 3% below `detector_loaded` at typ (7.60 against 7.83 mV). The cause is the 10 fF wire estimate that `wur_analog` puts on `ib_det`, which `model_detector.sp` leaves out: the same deck with that estimate read 7.574 mV, and 7.718 mV at trtol 1 (typ, extracted core). `detector_loaded` is left as it is, because the model's `trip_detector_level` reads it; it belongs with the model's next revision.
+
 ## Model
 
 **Trip runs at the XSPICE trtol.** The first single-bit trip runs of `model` (typ) set no `xtrtol`, so ngspice took trtol 1 because of the d_cosim sequencer, and each had run 7 minutes without finishing when it was stopped. The trip deck now sets `xtrtol` to 7, the trtol at which `detector` runs. At -40 dBm and typ (extracted core) a 58 ps tick read the level 0.1% higher than 115 ps (7.760 against 7.750 mV) and trtol 1 read it 1.9% higher (7.897 mV, in 16 minutes).
 
-**Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in `detector` (0.928), and finer steps moved it by at most 2%, so the step was not the cause. `detector` loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into a floating gate of only a few hundred femtofarads at 868 MHz, so more carrier stays on the follower's source. A copy of `detector` with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`). The `detector` rows still use their own bench, so their levels are about 6% above what the receiver gets.
+**Detector level below the detector bench.** The -40 dBm trip run at typ read 7.750 mV against 8.348 mV in `detector` (0.928), and finer steps moved it by at most 2%, so the step was not the cause. `detector` loads each output with 2 pF to `vss`, which holds `det_p` still at the carrier. In the receiver `det_p` drives Cin into a floating gate of only a few hundred femtofarads at 868 MHz, so more carrier stays on the follower's source. A copy of `detector` with 2 pF in series with 0.45 pF read 8.02 mV (typ, schematic detector), and the detector driving the extracted amplifier in hold (`detector_loaded`) read 7.830 mV, 6.2% below the bench. The model therefore takes its level from `detector_loaded`, and the trip runs are held to that level (`trip_detector_level`). The `detector` rows now drive the amplifier in hold too (Detector rows loaded with 2 pF, above).
 
 **Hold paths of 1e9 H in a transient.** The first `detector_loaded` deck held the amplifier in hold as the AC benches do, with 1e9 H from each output to its floating gate. At slow it stopped with 'timestep too small' at `ib_amp` on the carrier's first steps, and a measure past the stop read 0, so the deck printed a level of 6e-8 mV. The stages are now held by their own resets, opened in the receiver's order before the carrier starts, and the level needs the run's last point past its window. At typ both forms read 7.830 mV.
 
