@@ -69,10 +69,10 @@ onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (
 
 `make chain-long` and `make sequencer-wake` run long records outside CI from
 `long/devwakereceiver.toml`, which includes the models configuration. `make chain-long`
-sends 16 bits (0101100111010010 from `valid`) at -40 dBm. On 2026-12-23, on the circuit of commit aee1c0a with
-the extracted core, it decoded every bit with `wakeup_us` 15.0 at typ, slow and fast. It ran at
-the `xtrtol` of 30 that the chain decks share, which reads the detector level low (Design
-review, D5).
+sends 16 bits (0101100111010010 from `valid`) at -40 dBm through the chain's own deck body and
+step. On 2026-12-23, on the circuit of commit 4e4b747 with the extracted core, it decoded every
+bit at typ, slow and fast, with `wakeup_us` 15.0 and a detector level at the first '1' of 7.85,
+9.82 and 6.53 mV.
 
 The rows still open, with their reasons and figures, are listed in `signoff/pending`, which CI
 prints.
@@ -134,7 +134,7 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | `comparator` | 21 to 32 s | |
 | `noise`, `bias`, `amplifier`, `stability`, `sequencer` | 2 s or less | |
 | `sequencer_wake` | about 15 min | `make sequencer-wake`, outside CI; steps held to 0.25 ns; stops at slow |
-| `chain_long` | 19.5 min | `make chain-long` at each corner, outside CI |
+| `chain_long` | 31 to 32 min | `make chain-long` at each corner, outside CI, three corners and the crossings on 5 cores |
 
 The whole `.ci/run` took 17.4 minutes on 8 cores (`signoff run` with six jobs): 16.0 minutes
 for the rows of `signoff/devwakereceiver.toml`, 59 s for its three planted faults and 12 s of checks on
