@@ -349,8 +349,8 @@ errors and an LVS match:
 
 The model in `model/wur_model.py` takes each corner's block-bench figures from the same value
 table. The detector level follows the square law from the level at -40 dBm of the detector
-driving the amplifier in hold (`detector_loaded`). The `detector` bench loads each output with
-2 pF to `vss` and reads about 6% higher. The threshold is the code times the step of the
+driving the amplifier in hold (`detector_loaded`). The `detector` bench drives the amplifier
+too, with the receiver's wire estimates, and reads about 3% lower. The threshold is the code times the step of the
 `threshold` bench, and the noise is the `noise` bench's estimate from .noise and kT/C. Drift
 is simulated at fast only, and that bound is used at every corner. The bit error rate takes
 the worse neighbour for each bit, mean offset, and the drift against both margins. The

@@ -75,15 +75,15 @@ Rows of the specification:
 | wakes from power-down without carrier, then decodes 101 at -40 dBm (typical) | at most 0 |  | 0 |  |  | `chain` | extracted core |
 | wakes from power-down without carrier, then decodes 101 at -40 dBm | at most 0 |  | 0 | 0 | 0 | `chain` | extracted core |
 | enable to first valid bit | at most 20 | us | 15 | 15 | 15 | `chain` | extracted core |
-| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.083 / 0.0992 | -0.0739 / 0.0858 | -0.0938 / 0.114 | `offset` | extracted core |
-| offset before auto-zero, input-referred, printed only | printed only | mV | -10.1 / 9.55 | -10.2 / 9.62 | -10 / 9.47 | `offset` | extracted core |
-| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | -0.0583 to 0.0465 | `drift` | extracted core |
-| supply current while receiving | at most 26 | uA | 12.17 |  |  | `current` | extracted core |
-| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 56.11 | `standby` | extracted core |
-| first floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 129.8 | 126.9 | 132.8 | `stability` | schematic stages |
-| second floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 116.3 | 114.7 | 118.1 | `stability` | schematic stages |
-| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.2772 | 0.5291 |  | `model` | model |
-| model input power for a 1e-3 bit error rate at slow and 85 C, mean offset, code nearest half the signal (kT/C and .noise estimates) | at most -46 (stretch) | dBm |  | -51.53 (temp=85) |  | `model` | model |
+| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.0858 / 0.0859 | -0.0744 / 0.0713 | -0.095 / 0.099 | `offset` | extracted core |
+| offset before auto-zero, input-referred, printed only | printed only | mV | -8.2 / 7.66 | -8.27 / 7.69 | -8.14 / 7.63 | `offset` | extracted core |
+| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | 0.337 to 0.374 | `drift` | extracted core |
+| supply current while receiving | at most 26 | uA | 12.97 |  |  | `current` | extracted core |
+| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 55.66 | `standby` | extracted core |
+| first floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 130 | 126.7 | 133.4 | `stability` | schematic stages |
+| second floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 116.3 | 114.6 | 118.3 | `stability` | schematic stages |
+| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.256 | 0.5263 |  | `model` | model |
+| model input power for a 1e-3 bit error rate at slow and 85 C, mean offset, code nearest half the signal (kT/C and .noise estimates) | at most -46 (stretch) | dBm |  | -49.98 (temp=85) |  | `model` | model |
 | failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | violations left after detailed routing | at most 0 |  | 0 |  |  | `flow` | routed layout |
@@ -96,33 +96,45 @@ Rows of the project, each block's own figures:
 
 | Row | Limit | Unit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
+| detector level of the chain at its first '1' (1.6 to 2 us into the bit) over that of the detector into the amplifier in hold (detector_loaded deck) run beside it at the same corner, which shows that the chain's step reads the carrier | 0.97 to 1.03 |  | 1.002 | 1.002 | 0.9918 | `chain` | extracted core |
+| en rising to vdd_seq at 90% of the supply, before the first rising clock edge 1 us after en | at most 1000 | ns | 12.71 | 15.3 | 10.71 | `seqsupply` | schematic |
+| en rising to the release of en_seq, before the first rising clock edge 1 us after en | at most 1000 | ns | 43.48 | 59.01 | 33.3 | `seqsupply` | schematic |
+| en_seq released after vdd_seq reaches 90% of the supply, so every flop leaves reset on a full rail | at least 0 | ns | 30.77 | 43.71 | 22.59 | `seqsupply` | schematic |
+| valid high before en falls, so the fall starts from the awake state | at least 1 |  | 1 | 1 | 1 | `seqsupply` | schematic |
+| highest sequencer output into the always-on blocks from 1 us to 10 us after en falls, far below their input inverters' threshold; the falling rail pulls cleared outputs slightly below 0 V | -300 to 50 | mV | 8.642 | -36.94 | 2.158 | `seqsupply` | schematic |
+| vdd_seq 10 us after en falls, discharged to within 50 mV of vss | within 50 | mV | 0.02537 | 0.02066 | 0.1404 | `seqsupply` | schematic |
 | both sequencer views awake just before en falls, so the power-down average starts from the awake state | at least 1 |  | 1 | 1 | 1 | `standby` | extracted core |
 | highest sequencer output into the always-on blocks 1 us after en falls, which shows the flops cleared before the rail went; the falling rail pulls cleared outputs slightly below 0 V | -300 to 10 | mV | -26.39 | -35.73 | 2.258 | `standby` | extracted core |
-| detector differential level at -40 dBm, match tuned | at least 3 | mV | 8.348 | 10.4 | 7.008 | `detector` | schematic |
-| detector level at -40 dBm with the node capacitance 10% above the tuned value | at least 3 | mV | 5.917 | 7.416 | 4.938 | `detector` | schematic |
-| detector level at -40 dBm with the node capacitance 10% below the tuned value | at least 3 | mV | 6.283 | 7.839 | 5.318 | `detector` | schematic |
-| change of det_p - det_n between 7.5 and 8 us after bias_en, from power-down | at most 10 | uV | 2.837e-06 | 8.99e-08 | 1.855e-06 | `detector` | schematic |
-| input-referred noise sigma at a decision, estimated from .noise and kT/C (band, stage-1 output frozen at rst2, stage-2 kT/C); five sigma is the 0.4 mV noise share | at most 80 | uV | 67.62 | 57.93 | 78.23 | `noise` | extracted core (estimate) |
-| the detector's rppd gate resistors' share of the band noise, which shows that the kit's resistor makes noise in .noise | at least 10 | uV | 19.45 | 18.39 | 20.1 | `noise` | extracted core (estimate) |
-| band noise at a decision, input-referred (estimate from .noise), printed for the model | printed only | uV | 47.84 | 40.96 | 55.4 | `noise` | extracted core (estimate) |
-| stage-1 output noise frozen at rst2, input-referred (estimate from .noise), printed for the model | printed only | uV | 46.86 | 40.27 | 54.07 | `noise` | extracted core (estimate) |
-| stage-2 reset kT/C, input-referred (estimate), printed for the model | printed only | uV | 9.343 | 7.511 | 11.3 | `noise` | extracted core (estimate) |
-| noise sigma estimate as noise_sigma, at ff, 1.08 V and 85 C | at most 80 | uV |  |  | 78.12 (vdd=1.08) | `noise` | extracted core (estimate) |
-| differential gain of both stages at 125 kHz, in hold, at ff, 1.08 V and 85 C | 80 to 120 |  |  |  | 87.5 (vdd=1.08) | `amplifier` | extracted core |
-| -3 dB bandwidth of both stages, in hold, at ss, 1.08 V and 85 C | 400 to 800 | kHz |  | 438.9 (temp=85) |  | `amplifier` | extracted core |
+| detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.609 | 9.559 | 6.368 | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.434 | 6.828 | 4.524 | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.729 | 7.167 | 4.845 | `detector` | extracted core |
+| largest change of det_p, det_n or their difference from 7.5 us after bias_en to rst1 at 8 us, each node against its own value at rst1, from power-down into the amplifier in reset | at most 10 | uV | 0 | 0 | 0 | `detector` | extracted core |
+| input-referred noise sigma at a decision, estimated from .noise and kT/C (band, stage-1 output frozen at rst2, stage-2 kT/C); five sigma is the 0.4 mV noise share | at most 80 | uV | 68.28 | 58.46 | 78.48 | `noise` | extracted core (estimate) |
+| the detector's rppd gate resistors' share of the band noise, which shows that the kit's resistor makes noise in .noise | at least 10 | uV | 20 | 18.79 | 20.9 | `noise` | extracted core (estimate) |
+| band noise at a decision, input-referred (estimate from .noise), printed for the model | printed only | uV | 48.49 | 41.48 | 55.81 | `noise` | extracted core (estimate) |
+| stage-1 output noise frozen at rst2, input-referred (estimate from .noise), printed for the model | printed only | uV | 47.16 | 40.51 | 54.02 | `noise` | extracted core (estimate) |
+| stage-2 reset kT/C, input-referred (estimate), printed for the model | printed only | uV | 9.299 | 7.475 | 11.26 | `noise` | extracted core (estimate) |
+| noise sigma estimate as noise_sigma, at ff, 1.08 V and 85 C | at most 80 | uV |  |  | 78.73 (vdd=1.08) | `noise` | extracted core (estimate) |
+| differential gain of both stages at 125 kHz, in hold, at ff, 1.08 V and 85 C | 80 to 120 |  |  |  | 87.2 (vdd=1.08) | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages, in hold, at ss, 1.08 V and 85 C | 400 to 800 | kHz |  | 453.6 (temp=85) |  | `amplifier` | extracted core |
 | dout at +1.8 mV input with code 8 (1 expected), at ss, 1.08 V and 85 C | at least 1 |  |  | 1 (temp=85) |  | `threshold` | extracted core |
 | bias det current | 0.98 to 1.02 | uA | 1.001 |  |  | `bias` | schematic |
 | bias trim current | 0.98 to 1.02 | uA | 1.008 |  |  | `bias` | schematic |
 | bias amp current | 0.98 to 1.02 | uA | 1.005 |  |  | `bias` | schematic |
-| differential gain of both stages at 125 kHz, in hold | 80 to 120 |  | 95.41 | 103.1 | 87.71 | `amplifier` | extracted core |
-| -3 dB bandwidth of both stages, in hold | 400 to 800 | kHz | 516.8 | 527 | 521.3 | `amplifier` | extracted core |
-| input-referred trip point at code 8, no mismatch | 1.4 to 1.8 | mV | 1.618 | 1.705 | 1.509 | `threshold` | extracted core |
+| differential gain of both stages at 125 kHz, in hold | 80 to 120 |  | 95.34 | 103.2 | 87.23 | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages, in hold | 400 to 800 | kHz | 547.6 | 549.6 | 566.3 | `amplifier` | extracted core |
+| input-referred trip point at code 8, no mismatch | 1.4 to 1.8 | mV | 1.618 | 1.711 | 1.509 | `threshold` | extracted core |
 | dout at +1.4 mV input with code 8 (0 expected) | at most 0 |  | 0 | 0 | 0 | `threshold` | extracted core |
 | dout at +1.8 mV input with code 8 (1 expected) | at least 1 |  | 1 | 1 | 1 | `threshold` | extracted core |
-| change of the stored stage-1 switching-point difference over the last 0.4 us of reset | at most 20 | uV | 0.0005636 | 0.0004975 | 8.286e-05 | `threshold` | extracted core |
-| change of the stored stage-2 switching-point difference over the last 0.4 us of its reset, 20 uV input-referred at a stage-1 gain near 10 | at most 200 | uV | 0.2904 | 0.04076 | 1.073 | `threshold` | extracted core |
-| detector level at -40 dBm, match tuned, driving the amplifier in hold, the level that the model takes | at least 3 | mV | 7.83 | 9.819 | 6.591 | `detector_loaded` | extracted core |
-| detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 1.001 | 0.9996 |  | `model` | model |
+| largest change of fg1p, fg1n or their difference over the last 0.4 us of reset, each gate against its own value at the end | at most 20 | uV | 0 | 0 | 0 | `threshold` | extracted core |
+| largest change of fg2p, fg2n or their difference over the last 0.4 us of its reset, each gate against its own value at the end; 20 uV input-referred at a stage-1 gain near 10 | at most 200 | uV | 112.9 | 65.2 | 178.2 | `threshold` | extracted core |
+| input-referred drift over the window at code 8, with the estimated gate-current imbalance (a bench PMOS of a tenth of the stage-1 PMOS's gate area) on the replica side's first gate | within 0.4 | mV |  |  | -0.113 to -0.07 | `drift_replica` | extracted core |
+| stage-2 output common mode at the end of the window, code 8, estimated imbalance on fg1p, inside the common-mode range that the comparator bench tests | 0.12 to 0.45 | V |  |  | 0.33 (vdd=1.08) | `drift` | extracted core |
+| larger of the two first floating gates' gate current at the stored switching point, read as the DC current of the bench's hold path (kit tunnelling model); 5 pA of drift share at a 10% imbalance | at most 50 | pA |  |  | 18.29 | `amplifier` | extracted core |
+| stage 1's T-switch clamp level minus the stored voltage of fg1p, at the reset operating point | within 20 | mV | 10.06 | 16.49 | 3.607 | `amplifier` | extracted core |
+| stage 2's T-switch clamp level minus the stored voltage of fg2p, at the reset operating point | within 20 | mV | 0.01249 | 0.02717 | -0.04157 | `amplifier` | extracted core |
+| detector level at -40 dBm, match tuned, driving the amplifier in hold, the level that the model takes | at least 3 | mV | 7.831 | 9.792 | 6.584 | `detector_loaded` | extracted core |
+| detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 0.996 | 0.9963 |  | `model` | model |
 | comparator decision time with 1 mV input at 0.12 V and 0.45 V common mode | at most 200 | ns | 5.871 | 8.736 | 4.818 | `comparator` | schematic |
 | wrong or missing comparator decisions over the bench's steps | at most 0 |  | 0 | 0 | 0 | `comparator` | schematic |
 | comparator input offset at 0.12 V common mode, mean and three sigma (sigma at most 5 mV) | within 15 | mV | -5.05 / 6.24 |  |  | `comparator_offset` | schematic |
@@ -133,8 +145,8 @@ errors and an LVS match:
 
 | Row | Limit | Unit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of both stages in hold, on the extracted core | 400 to 800 | kHz | 531.5 | 541.2 | 537.4 | `amplifier` | extracted core |
-| differential gain of both stages at 125 kHz in hold, on the extracted core | 80 to 120 |  | 95.51 | 103.2 | 87.89 | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages in hold, on the extracted core | 400 to 800 | kHz | 562.6 | 563.9 | 583.4 | `amplifier` | extracted core |
+| differential gain of both stages at 125 kHz in hold, on the extracted core | 80 to 120 |  | 95.42 | 103.3 | 87.37 | `amplifier` | extracted core |
 
 ![Drawn amplifier core](wur_fgamp_layout.png)
 
@@ -142,8 +154,8 @@ errors and an LVS match:
 
 The model in `model/wur_model.py` takes each corner's block-bench figures from the same value
 table. The detector level follows the square law from the level at -40 dBm of the detector
-driving the amplifier in hold (`detector_loaded`). The `detector` bench loads each output with
-2 pF to `vss` and reads about 6% higher. The threshold is the code times the step of the
+driving the amplifier in hold (`detector_loaded`). The `detector` bench drives the amplifier
+too, with the receiver's wire estimates, and reads about 3% lower. The threshold is the code times the step of the
 `threshold` bench, and the noise is the `noise` bench's estimate from .noise and kT/C. Drift
 is simulated at fast only, and that bound is used at every corner. The bit error rate takes
 the worse neighbour for each bit, mean offset, and the drift against both margins. The
@@ -152,16 +164,16 @@ chain runs on transistors, and its rows are in the results above.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| Detector level at -40 dBm (mV) | 7.83 | 9.82 | 6.59 |
-| Threshold step (mV) | 0.2013 | 0.2124 | 0.1874 |
-| Mean residual offset (mV) | +0.008 | +0.006 | +0.010 |
-| Offset sigma (mV) | 0.030 | 0.027 | 0.035 |
-| Drift bound (mV) | 0.058 | 0.058 | 0.058 |
-| Noise sigma, estimate (uV) | 67.6 | 57.9 | 78.2 |
-| Settled share at the bit centre | 0.99849 | 0.99867 | 0.99857 |
-| Trip power at code 8 (dBm) | -46.84 | -47.60 | -46.40 |
+| Detector level at -40 dBm (mV) | 7.83 | 9.79 | 6.58 |
+| Threshold step (mV) | 0.2023 | 0.2141 | 0.1883 |
+| Mean residual offset (mV) | +0.000 | -0.002 | +0.002 |
+| Offset sigma (mV) | 0.029 | 0.024 | 0.032 |
+| Drift bound (mV) | 0.374 | 0.374 | 0.374 |
+| Noise sigma, estimate (uV) | 68.3 | 58.5 | 78.5 |
+| Settled share at the bit centre | 0.99897 | 0.99900 | 0.99919 |
+| Trip power at code 8 (dBm) | -46.84 | -47.57 | -46.39 |
 | Bit error rate at -40 dBm, code 8 | below 1e-15 | below 1e-15 | below 1e-15 |
-| Sensitivity at 1e-3, code nearest half the signal (dBm) | -50.71 | -51.75 | -49.93 |
+| Sensitivity at 1e-3, code nearest half the signal (dBm) | -48.21 | -49.17 | -46.86 |
 
 ![Detector level against input power](plots/detector_level.png)
 
@@ -176,7 +188,15 @@ Dots mark the bench figures that the model curves start from.
 These rows of `signoff/pending` are not met or not built, with their reasons:
 
 - `sequencer_soft_rail`: listed miss: tests/cases/sequencer_soft_rail.sp (the kit-cell sequencer behind a plain 1 kohm) still stops with a NaN node at 324 ns as its reset is released; no single cell or device gives NaN at its own bias, the failure needs most of the netlist on the soft rail, and a step held to 1 ns passes this deck only
-- `sequencer_wake`: the kit-cell sequencer awake on its switched rail completes with steps held to 0.25 ns at typ and fast (wake-up at 2, 10, 11, 12 and 14 us, rail discharged to 0.2 mV), but ngspice stops at 23.0 us at slow as en falls, for the cause in sequencer_soft_rail; standby therefore starts the kit cells awake from .ic and never clocks them on the rail
+- `sequencer_wake`: make sequencer-wake (long/devwakereceiver.toml, outside CI): the kit-cell sequencer awake on its switched rail completes with steps held to 0.25 ns at typ and fast (wake-up at 2, 10, 11, 12 and 14 us, rail discharged to 0.2 mV), but ngspice stops at 23.0 us at slow as en falls, for the cause in sequencer_soft_rail; standby therefore starts the kit cells awake from .ic and never clocks them on the rail, and seqsupply holds them in reset as the rail's load
 - `crossing_threshold_ff_wcs`: make crossings: at ff devices with wcs passives, 1.32 V and 85 C the code-8 threshold is 1.805 mV against at most 1.8 mV and +1.8 mV reads dout low; no locked corner pairs fast devices with wcs passives, and the window is almost all taken by the rppd and cap_cmim spread (1.43 to 1.81 mV over the crossings)
 - `stability_schematic_stages`: the stability bench breaks each loop at its Cf plate, which the drawn core closes inside, so both phase-margin rows run on the schematic stages without wiring capacitance; the extracted core's amplifier rows and the trim step's overshoot (under 1% everywhere) are the checks on the drawn loops
-- `model_offset_sigma`: the model bench and make predict run the offset and drift decks once without mismatch, which gives the mean offset and a drift with no differential part (0.0007 mV at slow against 0.058 mV over the 10 drift samples at fast); they give the model no offset sigma, since 30 samples at about 33 s each would add about 8 minutes on two processes; the datasheet takes the sigma and the drift bound from the offset and drift rows
+- `model_offset_sigma`: the model bench and make predict run the offset and drift decks once without mismatch, which gives the mean offset and the drift of the stated gate-current imbalance on fg1p alone, with no mismatch; they give the model no offset sigma, since 30 samples at about 33 s each would add about 8 minutes on two processes; the datasheet takes the sigma and the drift bound from the offset and drift rows
+- `crossing_seqsupply_outputs_ff_hv_cold`: make crossings: at ff, 1.32 V and -40 C (bcs) the sequencer's outputs into the always-on blocks float up to 56.1 mV by 10 us after en falls against at most 50 mV (seqsupply_outputs_off), and peak at 76.1 mV 17 us after the fall in a run to 100 us; the rail is discharged to 0.03 mV and standby settles at 3.3 nA there; no locked corner pairs fast devices with the cold end
+- `wur_correlator`: not built: the 16-bit address correlator, with its RTL, cocotb bench, reset test, planted fault, flow, the chain_address rows with a leading '1' (Design review, D4 and E1 to E5) and the model's packet figures
+- `model_stretch_apart`: not built: the model bench still runs its stretch sensitivity search in the same try as the binding trip comparison, and no circuit fault moves a figure of the model that has its own row (Design review, D9)
+- `flow_corner_parasitics`: not built: the flow times the slow and fast Liberty corners with one set of wire parasitics (Design review, D10)
+- `wur_detector_drawn`: not built: the detector is not drawn, so no configuration of kind analog includes its locked limits (detector_level on the extracted detector, DRC and LVS)
+- `wur_bias_drawn`: not built: the bias mirrors are not drawn, so no configuration of kind analog includes their locked limits
+- `wur_comparator_drawn`: not built: the comparator is not drawn, so no configuration of kind analog includes its locked limits
+- `wur_seqsupply_drawn`: not built: the supply switch is not drawn, so no configuration of kind analog includes its locked limits
