@@ -16,19 +16,21 @@ xtrim vdd vss fg1p fg1n ib_trim trim0 trim1 trim2 trim3 wur_trim
 
 * STAGE 1
 * Stage 1 carries most of the band noise and of the noise frozen at rst2, so it runs 1.75 uA an
-* inverter. Cf is 0.143 pF in the kit against Cin's 2 pF.
+* inverter. Cf is 0.143 pF in the kit against Cin's 2 pF. The PMOS is 1 um long, which halves the
+* thin oxide on each floating gate and with it the gate current whose imbalance is the drift.
 .subckt wur_fgstage1 vdd vss inp inn fgp fgn fbp fbn outp outn st str vcl en enb rst rstb
 x1 vdd vss inp inn fgp fgn fbp fbn outp outn st str vcl en enb rst rstb wur_fgstage
-+ wbot=5.4u wp=11.2u wn=3.2u wbotr=0.77u wpr=3.2u wnr=0.91u
-+ cin=36.47u cf=9.7u csw=0.5u
++ wbot=5.4u wp=11.2u wn=3.2u wbotr=0.77u wpr=3.2u wnr=0.91u lpmos=1u lnmos=2u
++ cin=36.47u cf=9.7u csw=0.3u
 .ends wur_fgstage1
 
 * STAGE 2
-* 0.5 uA an inverter; Cin2 of 1 pF over Cf2 of 80 fF, the large Cin2 for less kT/C
+* 0.5 uA an inverter. Cin2 of 1.2 pF loads stage 1 for less noise bandwidth and less kT/C, and
+* Cf2 keeps the area ratio of 12.9.
 .subckt wur_fgstage2 vdd vss inp inn fgp fgn fbp fbn outp outn st str vcl en enb rst rstb
 x1 vdd vss inp inn fgp fgn fbp fbn outp outn st str vcl en enb rst rstb wur_fgstage
 + wbot=2u wp=4u wn=1u wbotr=1u wpr=4u wnr=1u
-+ cin=26u cf=7.25u csw=0.3u
++ cin=28u cf=7.8u csw=0.3u
 .ends wur_fgstage2
 
 .subckt wur_fgbias vdd vss ib_amp bias_en rst1_n rst2_n en r1 r1b r2 r2b enb st1 str1 st2 str2
@@ -70,7 +72,8 @@ xtr2 str2 ib_amp vdd vdd sg13_lv_pmos w=2u l=4u
 .ends wur_fgbias
 
 .subckt wur_fgstage vdd vss inp inn fgp fgn fbp fbn outp outn st str vcl en enb rst rstb
-+ wbot=5.4u wp=11.2u wn=3.2u wbotr=0.77u wpr=3.2u wnr=0.91u cin=36.47u cf=9.7u csw=0.5u
++ wbot=5.4u wp=11.2u wn=3.2u wbotr=0.77u wpr=3.2u wnr=0.91u lpmos=2u lnmos=2u
++ cin=36.47u cf=9.7u csw=0.5u
 
 * BOTTOM STARVE DEVICE
 * in triode on en, which sets the output common mode; st and sb are virtual grounds for the
@@ -78,12 +81,12 @@ xtr2 str2 ib_amp vdd vdd sg13_lv_pmos w=2u l=4u
 xbot sb en vss vss sg13_lv_nmos w={wbot} l=0.5u
 
 * INVERTERS
-* l=2u for an inverter gain of 44 to 60 over the corners. The PMOS bulk is on st, which lowers
-* their gate-source voltage and halves the tunnelling current out of the floating gates.
-xpp outp fgp st st sg13_lv_pmos w={wp} l=2u
-xnp outp fgp sb vss sg13_lv_nmos w={wn} l=2u
-xpn outn fgn st st sg13_lv_pmos w={wp} l=2u
-xnn outn fgn sb vss sg13_lv_nmos w={wn} l=2u
+* The NMOS keep 2 um for an inverter gain of 45 to 63 over the corners. The PMOS bulk is on st,
+* which lowers their gate-source voltage and halves the tunnelling current out of the floating gates.
+xpp outp fgp st st sg13_lv_pmos w={wp} l={lpmos}
+xnp outp fgp sb vss sg13_lv_nmos w={wn} l={lnmos}
+xpn outn fgn st st sg13_lv_pmos w={wp} l={lpmos}
+xnn outn fgn sb vss sg13_lv_nmos w={wn} l={lnmos}
 
 * CLAMP LEVEL
 * A slice of the stage at its current density on one top unit, so vcl sits near the stored gate
@@ -91,8 +94,8 @@ xnn outn fgn sb vss sg13_lv_nmos w={wn} l=2u
 * of the stage-1 slice hold vcl1 3.6 to 16.5 mV above its gate (amplifier bench, extracted core,
 * fast to slow).
 xbotr sbr en vss vss sg13_lv_nmos w={wbotr} l=0.5u
-xppr vcl vcl str str sg13_lv_pmos w={wpr} l=2u
-xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l=2u
+xppr vcl vcl str str sg13_lv_pmos w={wpr} l={lpmos}
+xnpr vcl vcl sbr vss sg13_lv_nmos w={wnr} l={lnmos}
 
 * COUPLING CAPACITORS
 * floating gates on the top plates

@@ -9,10 +9,10 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev PCells
 
 # DEVICE SIZES (um), as in the schematic
 STAGE = {
-    1: dict(units=7, wbot=5.4, wp=11.2, wn=3.2, wbotr=0.77, wpr=3.2, wnr=0.91, cin=36.47, cf=9.7, csw=0.5),
-    2: dict(units=2, wbot=2, wp=4, wn=1, wbotr=1, wpr=4, wnr=1, cin=26, cf=7.25, csw=0.3),
+    1: dict(units=7, wbot=5.4, wp=11.2, wn=3.2, wbotr=0.77, wpr=3.2, wnr=0.91, lp=1, ln=2, cin=36.47, cf=9.7, csw=0.3),
+    2: dict(units=2, wbot=2, wp=4, wn=1, wbotr=1, wpr=4, wnr=1, lp=2, ln=2, cin=28, cf=7.8, csw=0.3),
 }
-L_TOP, L_BOT, L_INV, L_MIN = 4, 0.5, 2, 0.13
+L_TOP, L_BOT, L_MIN = 4, 0.5, 0.13
 W_CLAMP = 0.15                          # T-switch clamps and power-down clamps
 W_LOGIC_P, W_LOGIC_N = 0.3, 0.15        # control and code inverters
 W_UNIT, L_UNIT = 2, 4                   # local PMOS diode unit, repeated for every top device
@@ -253,16 +253,16 @@ class Stage:
         units = [Mos("p", W_UNIT, L_UNIT, "vdd", "ib_amp", st) for _ in range(size["units"])]
         units = [Tap("p", "vdd")] + units[:len(units) // 2] + [Tap("p", "vdd")] + units[len(units) // 2:] + [Tap("p", "vdd")]
         span = sum(unit.width for unit in units) + GAP * (len(units) - 1)
-        half_n = [Mos("n", size["wn"], L_INV, outp, fgp, sb),
+        half_n = [Mos("n", size["wn"], size["ln"], outp, fgp, sb),
                   Mos("n", size["csw"], L_MIN, midp, self.rst, fgp),
                   Mos("n", size["csw"], L_MIN, outp, self.rst, midp),
                   Mos("n", W_CLAMP, L_MIN, vcl, self.rstb, midp),
                   Mos("n", W_CLAMP, L_MIN, "vss", "enb", outp)]
-        half_p = [Mos("p", size["wp"], L_INV, outp, fgp, st, well=st)]
-        alone_n_left = [Mos("n", size["wbotr"], L_BOT, "vss", "en", sbr), Mos("n", size["wnr"], L_INV, vcl, vcl, sbr), Tap("n", "vss")]
+        half_p = [Mos("p", size["wp"], size["lp"], outp, fgp, st, well=st)]
+        alone_n_left = [Mos("n", size["wbotr"], L_BOT, "vss", "en", sbr), Mos("n", size["wnr"], size["ln"], vcl, vcl, sbr), Tap("n", "vss")]
         alone_n_right = [Mos("n", W_CLAMP, L_MIN, sb, "enb", "vss"), Mos("n", W_CLAMP, L_MIN, sbr, "enb", "vss"),
                          Mos("n", W_CLAMP, L_MIN, vcl, "enb", "vss"), Tap("n", "vss")]
-        replica_p = [Mos("p", size["wpr"], L_INV, vcl, vcl, strep, well=strep), Tap("p", strep)]
+        replica_p = [Mos("p", size["wpr"], size["lp"], vcl, vcl, strep, well=strep), Tap("p", strep)]
         replica_top = [Mos("p", W_UNIT, L_UNIT, "vdd", "ib_amp", strep), Tap("p", "vdd")]
 
         # x positions; each inverter's PMOS sits over its NMOS, gate on gate

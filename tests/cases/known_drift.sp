@@ -1,7 +1,6 @@
 drift reading against an amplifier of known gain, leak, threshold and common mode
 
-.param tstep=117u vstep=20m gain_true=90 leak=2 scale=100 threshold=1.6m level=0.3 top=0.6
-.csparam plate_step={vstep}
+.param gain_true=90 sag=0 leak=2 scale=100 threshold=1.6m level=0.3 top=0.6
 vdd vdd 0 1.2
 
 * CAPACITORS
@@ -13,17 +12,18 @@ xcin_ref cin_ref 0 cap_cmim w={10u*sqrt(scale)} l={10u*sqrt(scale)}
 rcin_ref cin_ref 0 1k
 
 * SEQUENCER AND TEST INPUT
-* the plate carries the search's level and the fixed step; both are scale times the input
+* the plate carries the search's level and the gain pulse, scale times the input
 vvalid valid 0 pwl(0 0 16u 0 16.001u 1.2)
 vtrip trip_set 0 dc 0
-vstep step_set trip_set pwl(0 0 {tstep} 0 {tstep+10n} {vstep})
-rstep step_set inj_p 1k
+rstep trip_set inj_p 1k
 cstep inj_p 0 10p
 xinj_p inj_p 0 cap_cmim w=10u l=10u
 
 * AMPLIFIER
-* input-referred: the plate, less the threshold, plus a leak ramp from valid on; 0.3 us of lag
-braw raw 0 v = {gain_true}*(v(inj_p)/{scale} - {threshold} + {leak}*max(time - 16u, 0))
+* input-referred: the plate, less the threshold, plus a leak ramp from valid on; the gain falls
+* by the fraction sag every 100 us from valid on; 0.3 us of lag
+braw raw 0 v = {gain_true}*(1 - {sag}*max(time - 16u, 0)/100u)*(v(inj_p)/{scale} - {threshold}
++ + {leak}*max(time - 16u, 0))
 rlag raw lagged 300k
 clag lagged 0 1p
 bp amp_p 0 v = {level} + v(lagged)/2
@@ -46,8 +46,7 @@ adac [flop_q] [dout] level
 set drift_outp = amp_p
 set drift_outn = amp_n
 set drift_top = top
-let search_first = 123u
-let search_stop = 133u
+let search_first = 17u
 let search_start = 1.6m
 .endc
 .include $ROOT/benches/drift_read.inc
