@@ -36,7 +36,15 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 - Attempt 1, mirror units and the PMOS bulk on `vdd`: drift read 0.66 to 0.73 mV with the leak on `fg1p` (9 samples) and -0.54 and -0.56 mV on `fg1n` (2 samples); gate leak 44.9 pA on the schematic.
 - Attempt 2, stage-1 PMOS at 5.6u/2u: the gate leak fell only to 33.2 pA, because the narrower device needs more gate-source voltage, and noise sigma rose to 80.4 uV. Rejected before a drift run.
-- Attempt 3, the inverter PMOS bulk on the starve node `st` (and the replica's on `str`): the body effect lowers the gate-source voltage, and the first-gate leak fell to 18.3 pA (`amplifier`, extracted). Both drift rows and `stage2_common_mode_end` are met, with the least margin of any row on the `fg1p` side (datasheet, Results).
+- Attempt 3, the inverter PMOS bulk on the starve node `st` (and the replica's on `str`): the body effect lowers the gate-source voltage, and the first-gate leak fell to 18.3 pA (`amplifier`, extracted). Both drift rows and `stage2_common_mode_end` were met as then read, but the reading was about 10% low (Drift read across a drifting step, below). Read by trip searches, the nominal run gave -0.306 mV on `fg1p` and +0.251 mV on `fg1n` (`drift`, `drift_replica`, fast, extracted core).
+
+The next three attempts cut the thin oxide on the first gates. The bench device stays a tenth of the stage-1 PMOS's gate area, with its length. Figures are at fast, from `amplifier` and `noise` on the schematic core unless noted, and drift is the nominal trip-search reading with the device on `fg1p` and on `fg1n`:
+
+- Attempt 4, smaller stage-1 devices at the same current. Both devices at 5.6u/1u and 1.6u/1u gave a first-gate leak of 7.6 pA and a noise sigma of 88.3 uV, from the flicker noise of the smaller gates. At 8u/1.43u and 2.29u/1.43u they gave 12.8 pA and 81.7 uV. The PMOS alone at 11.2u/1u, with the NMOS kept at 3.2u/2u, gave 9.3 pA and 79.8 uV with the gain up to 90.9, and at 14u/1u 11.1 pA and 79.3 uV. An eighth top unit (2 uA an inverter) with the 14u/1u PMOS raised sigma to 80.1 uV, because the band widens with gm and the integrated noise stays near kT/C. Each PMOS met the drift target but not the noise row.
+- Attempt 5, the noise bandwidth. A 0.29 pF cap_cmim from each stage-1 output to `vss` with the 14u/1u PMOS gave 75.5 uV at a bandwidth of 443 kHz at ss and 85 C, and drift read -0.196 and +0.121 mV (old core -0.317 and +0.241 mV the same way). Cin2 at 30u with Cf2 at 8.35u, the same area ratio, gave 74.3 uV but 419 kHz at ss and 85 C, too close to 400 kHz once the wiring is extracted.
+- Attempt 6, kept: the 11.2u/1u PMOS with Cin2 at 28u and Cf2 at 7.8u, which load stage 1 instead of a new capacitor. On the schematic sigma was 76.9 uV and drift -0.177 and +0.107 mV. Extracted, Cin2's slower common-mode reset left stage 2's gates moving 190.3 uV over the last 0.4 us of their reset against the 200 uV row, from the common step that `rst1` puts on both stage-1 outputs. The stage-1 reset switches went from 0.5u to 0.3u, which cuts that step, and the row read 117.9 uV (`threshold`, fast, extracted core). The first-gate leak is 6.3 pA and, with ten samples, drift reads -0.160 to -0.171 mV on `fg1p` and +0.107 to +0.124 mV on `fg1n` (`drift`, `drift_replica`, fast, extracted core). The datasheet (Results) holds the CI figures.
+
+**Code-8 term.** Read across its drifting gain step, the old drift bench gave about 0.14 mV at code 8 that the stated imbalance did not explain. Read by trip searches without an imbalance device, the threshold moves -0.030 mV at code 8 and +0.003 mV at code 0 (old core, fast, nominal, extracted core), so most of that figure was the reading. What stays is real. With the nodes saved, stage 1 and stage 2 each gave about half of it, the trim level stayed at 46.14 mV and both first gates rose alike, so it is gate current that depends on the outputs, which code 8 holds 14 mV apart at stage 1 and 134 mV apart at stage 2. It did not follow the device areas: -0.039 mV with the 11.2u/1u PMOS, -0.037 mV with the stage-2 PMOS at 1 um as well (its gate leak 2.7 pA against 6.2 pA), and -0.033 mV with the stage-1 NMOS at 1.6u/1u (schematic, fast). We therefore did not remove it. On the kept core it reads -0.026 mV at code 8 and -0.0005 mV at code 0 (fast, nominal, extracted core), about a fifth of the stated imbalance's share, and the drift rows carry it.
 
 **Selecting the leaking gate in one deck.** `m=0` on the bench device stopped every mismatch sample with an unknown parameter. A multiplier of 1e-6 gave 'Parameter FACTUO is out of bounds' and a segmentation fault in 3 of 20 samples at fast. `alterparam` with `reset` breaks the d_cosim sequencer ('mismatched co-simulator input counts'), and B sources driving the device's terminals railed stage 2. The two sides are therefore two decks on one shared body (`drift_body.inc`).
 
@@ -108,6 +116,8 @@ These notes keep the design failures met so far, each with its cause, its fix an
 **Benches that never ran.** `sequencer_cosim` and `sequencer_leak` stood in the models configuration with no row, so signoff never ran them, and the review table named `sequencer_leak` as a cover. `seqsupply` took the place of the first, with rows at every corner, and the second was removed because `standby` runs the same kit cells behind the switch. The long records `chain_long` and `sequencer_wake` moved to `long/devwakereceiver.toml`, outside CI.
 
 **Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates still move up to about 185 uV at fast over the last 0.4 us of their reset against the 200 uV row: the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only.
+
+**Drift read across a drifting step.** The drift row took its gain from the output's change across a plate step at 117 us, read from 116 to 116.5 us and from 121 to 121.5 us. The outputs kept drifting through those 5 us, so the gain read about 10% high and the drift about 10% low. At code 8 the differential reading also sits 134 mV from balance, where the stages' transfer sags as their common mode climbs. On the old core the replica side's differential reading gave +0.107 mV while trip searches found the threshold 0.251 mV higher at the end (`drift_replica`, fast, nominal, extracted core). `drift` and `drift_replica` now find the threshold by an 11-decision trip search at the start and at the end of the window, with decisions 100 us apart, and `drift_mv` is their difference. The differential reading stays beside it as `drift_diff_mv`, with the gain of small pulses on the bench plate read against the drift line and taken at each end. On the old core that gain fell from 88.5 to 85.5 over the window, and the reading moved to +0.187 mV. The remaining 0.064 mV is probably the transfer's curvature so far from balance, which a 0.2 mV pulse cannot see, but no run separated it. On the new core the two readings agree within 0.012 mV in every sample, and the known-answer tests hold both within 2% at 0.4 mV.
 
 **Chain step.** At `xtrtol` 7, 10 and 14 the chain read the detector level at its first '1' as 7.929, 7.885 and 7.782 mV, in 533, 468 and 390 s (typ, three runs side by side, extracted core), against 7.83 mV in `detector_loaded`. The chain decks now take 10, and `chain` runs the `detector_loaded` deck beside the chain at the same corner, so `chain_detector_level` holds their ratio within 3%.
 
