@@ -48,6 +48,12 @@ def gain_at(freq, gain, at=SIGNAL_HZ):
     return math.exp(np.interp(math.log(at), np.log(freq), np.log(gain)))
 
 
+def share(total, quiet):
+    """RMS of what the quiet run leaves out, negative when the quiet run is the noisier."""
+    difference = total ** 2 - quiet ** 2
+    return math.copysign(math.sqrt(abs(difference)), difference)
+
+
 def reset_ktc(temp_c, c_gate, c_in, gain_before):
     """Differential kT/C of one floating-gate stage, referred to the input ahead of the stage before it.
 
@@ -67,10 +73,9 @@ def estimate(folder):
 
     terms = {}
     for name, file, gain in (("band", "noise_band.dat", amp), ("frozen", "noise_frozen.dat", stage1)):
-        f, total, gate_sig, gate_ref = read_columns(os.path.join(folder, file),
-                                                    ["out_total", "out_gate_sig", "out_gate_ref"])
+        f, total, quiet = read_columns(os.path.join(folder, file), ["out_total", "out_quiet"])
         terms[name] = band_rms(f, total) / gain
-        terms[name + "_gate"] = math.hypot(band_rms(f, gate_sig), band_rms(f, gate_ref)) / gain
+        terms[name + "_gate"] = share(band_rms(f, total), band_rms(f, quiet)) / gain
 
     scalars = read_scalars(os.path.join(folder, "noise_scalars.txt"))
     for key in ("temp_c", "c_in2", "c_fg2"):

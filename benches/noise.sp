@@ -58,6 +58,15 @@ lh1n xana.xamp.out1n xana.xamp.fg1n 1e9
 lh2p xana.amp_p xana.xamp.fg2p 1e9
 lh2n xana.amp_n xana.xamp.fg2n 1e9
 
+* QUIET GATE RESISTORS
+* The gate resistors' share is the difference of two .noise runs, the second with each detector gate
+* joined to the bias input by a noiseless 1 ohm for AC only, which takes up the resistor's noise
+* current and leaves the operating point alone. The gates follow ib_det through the resistors up to
+* their 11 MHz corner anyway, so the other sources reach the amplifier as before, and no device
+* inside the detector is named.
+rquiet_s xana.xdet.gs xana.ib_det 1t ac=1t noisy=0
+rquiet_r xana.xdet.gr xana.ib_det 1t ac=1t noisy=0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -69,25 +78,30 @@ let gain_stage1 = mag(v(xana.xamp.out1p) - v(xana.xamp.out1n))/mag(v(xana.det_p)
 wrdata noise_gain.dat gain_amp gain_stage1
 
 * BAND NOISE AT THE STAGE-2 OUTPUT
-* the last argument keeps every device's contribution, so the gate resistors' share is read
-noise v(xana.amp_p, xana.amp_n) iprobe_p dec 20 1k 100meg 1
+noise v(xana.amp_p, xana.amp_n) iprobe_p dec 20 1k 100meg
+alter rquiet_s ac=1
+alter rquiet_r ac=1
+noise v(xana.amp_p, xana.amp_n) iprobe_p dec 20 1k 100meg
 setplot noise1
 let out_total = onoise_spectrum
-let out_gate_sig = onoise_n.xana.xdet.xrbs.nr1
-let out_gate_ref = onoise_n.xana.xdet.xrbr.nr1
-wrdata noise_band.dat out_total out_gate_sig out_gate_ref
+let out_quiet = noise3.onoise_spectrum
+wrdata noise_band.dat out_total out_quiet
 
 * STAGE-1 OUTPUT, FROZEN AT RST2
 * Stage 2 stores the voltage across Cin2 when rst2 opens, so that voltage is taken with stage 2 in
 * reset and stage 1 in hold. Out1 noise above the stage-2 reset loop's band moves fg2 with it and is
 * not stored, and the reset devices' own noise comes in here as well as in the kT/C term.
 alter vrst2 dc = 0
-noise v(cin2_diff) iprobe_p dec 20 1k 100meg 1
-setplot noise3
+alter rquiet_s ac=1t
+alter rquiet_r ac=1t
+noise v(cin2_diff) iprobe_p dec 20 1k 100meg
+alter rquiet_s ac=1
+alter rquiet_r ac=1
+noise v(cin2_diff) iprobe_p dec 20 1k 100meg
+setplot noise5
 let out_total = onoise_spectrum
-let out_gate_sig = onoise_n.xana.xdet.xrbs.nr1
-let out_gate_ref = onoise_n.xana.xdet.xrbr.nr1
-wrdata noise_frozen.dat out_total out_gate_sig out_gate_ref
+let out_quiet = noise7.onoise_spectrum
+wrdata noise_frozen.dat out_total out_quiet
 
 * STAGE-2 FLOATING GATE
 * Cin2 and the gate's whole capacitance, from the unpowered copy's currents at 1 MHz

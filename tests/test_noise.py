@@ -54,6 +54,13 @@ def test_reset_ktc_known_answer():
         noise.reset_ktc(27.0, 0.0, 0.45e-12, 10.0)
 
 
+# GATE RESISTORS' SHARE
+def test_share_is_the_root_of_the_power_difference():
+    assert noise.share(5e-3, 4e-3) == pytest.approx(3e-3, rel=1e-12)
+    assert noise.share(4e-3, 5e-3) == pytest.approx(-3e-3, rel=1e-12)
+    assert noise.share(4e-3, 4e-3) == 0.0
+
+
 # WHOLE ESTIMATE
 def test_known_case_gives_each_term():
     terms = noise.estimate(str(KNOWN))
@@ -66,12 +73,21 @@ def test_known_case_gives_each_term():
     assert terms["sigma"] == pytest.approx(math.sqrt(50e-6 ** 2 + 40e-6 ** 2 + ktc ** 2), rel=1e-3)
 
 
+def test_quiet_run_swapped_reads_negative(tmp_path):
+    folder = copy_known(tmp_path)
+    path = folder / "noise_band.dat"
+    path.write_text(path.read_text().replace("out_total out_quiet", "out_quiet out_total"))
+    terms = noise.estimate(str(folder))
+    assert terms["band_gate"] == pytest.approx(-math.sqrt(2) * 30e-6, rel=1e-3)
+
+
 def test_main_prints_microvolts(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], capture_output=True,
                             text=True, env={"SIGNOFF_DIR": str(KNOWN), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0
     assert "band_uv = 50.0" in result.stdout
     assert "frozen_uv = 40.0" in result.stdout
+    assert "band_gate_uv = 42.4" in result.stdout
 
 
 def copy_known(tmp_path):
@@ -101,6 +117,11 @@ def test_missing_column_and_scalar_fail(tmp_path):
     folder = copy_known(tmp_path)
     path = folder / "noise_gain.dat"
     path.write_text(path.read_text().replace("gain_stage1", "gain_other"))
+    with pytest.raises(ValueError):
+        noise.estimate(str(folder))
+    folder = copy_known(tmp_path)
+    path = folder / "noise_frozen.dat"
+    path.write_text(path.read_text().replace("out_quiet", "out_gate"))
     with pytest.raises(ValueError):
         noise.estimate(str(folder))
     folder = copy_known(tmp_path)
