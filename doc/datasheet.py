@@ -13,8 +13,8 @@ CONFIG = ROOT / "signoff" / "devwakereceiver.toml"
 CORNERS = ["typ", "slow", "fast"]
 
 # NETLIST OF EACH BENCH
-# Every bench that instantiates wur_analog simulates the drawn core's extracted netlist beside the
-# other blocks' schematics; stability builds its loops from the schematic stages.
+# Every bench that instantiates wur_analog or wur_fgamp simulates the drawn core's extracted netlist
+# beside the other blocks' schematics; stability builds its loops from the schematic stages.
 NETLIST = {
     "chain": "extracted core",
     "chain_long": "extracted core",
@@ -29,7 +29,7 @@ NETLIST = {
     "stability": "schematic stages",
     "detector": "extracted core",
     "detector_loaded": "extracted core",
-    "bias": "schematic",
+    "bias": "extracted core",
     "comparator": "schematic",
     "comparator_offset": "schematic",
     "seqsupply": "schematic",

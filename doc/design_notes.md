@@ -28,7 +28,7 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings.
 
-**Stage current and mirror units.** The stage-1 top device was one 16u/4u device against a diode of four 1u/4u units. The 1 um units conduct more per width, so each stage-1 inverter carried 1.64 to 1.67 uA instead of the 2 uA that its comment claimed, and stage 2 carried 0.445 uA. The diode is now two 2u/4u units, and every top device is built from that unit as separate instances (seven for stage 1, two for stage 2, one for each clamp replica). `bias` loads the top units with both stages in reset and prints each inverter's current. The extra current raised `active_ua` at typ (datasheet, Results).
+**Stage current and mirror units.** The stage-1 top device was one 16u/4u device against a diode of four 1u/4u units. The 1 um units conduct more per width, so each stage-1 inverter carried 1.64 to 1.67 uA instead of the 2 uA that its comment claimed, and stage 2 carried 0.445 uA. The diode is now two 2u/4u units, and every top device is built from that unit as separate instances (seven for stage 1, two for stage 2, one for each clamp replica). `bias` loads `ib_amp` with the core's own diode, both stages in reset, and prints the sum of the top units' currents (`tops_ua`, 5.53 uA at typ for eleven units), because each inverter's current stays inside the drawn core. The extra current raised `active_ua` at typ (datasheet, Results).
 
 **Clamp level above the stored gate.** The clamp replica (1u/4u top, 0.4u NMOS) ran at a higher current density than the inverters and sat 17 mV (typ) and 31 mV (slow) above the stored gate, so the gate-side switch saw up to 1.5 thermal voltages in hold. Each clamp replica is now a slice of its stage on one top unit, at the stage's lengths and current density. Stage 2's slice is a whole inverter and sits within 0.05 mV of `fg2p`. Stage 1's slice needs 0.91u and 0.77u devices against 3.2u and 5.4u, and narrow-width effects leave it 3.6 to 16.5 mV above `fg1p` over the corners (`amplifier`, extracted core). A slice on two units gave 6.5 mV at typ and 8.5 mV at slow on the schematic but costs 0.5 uA, and was not adopted. The rows `clamp_level_stage1` and `clamp_level_stage2` hold both within 20 mV.
 
