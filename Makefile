@@ -83,11 +83,13 @@ check: rtl synth layout test
 # DRAWN CORE
 PYTHON_EXE ?= python3
 CORE_GDS := build/layout/wur_fgamp.gds
+CORE_WELLS := build/layout/wur_fgamp_wells.inc
 KLAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CORE_WELLS)
 
-$(CORE_GDS): layout/wur_fgamp.py
+# the well junction estimate that the benches include is written beside the GDS
+$(CORE_GDS) $(CORE_WELLS) &: layout/wur_fgamp.py layout/wells.py
 	@test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make $@: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/wur_fgamp.py $@

@@ -22,6 +22,11 @@ rsn inn det_n 35k
 xamp vdd 0 det_p det_n ib_amp ib_trim on on on 0 0 0 0 amp_p amp_n wur_fgamp
 xcmp vdd 0 amp_p amp_n clk 0 dout wur_comparator
 
+* WELL JUNCTIONS
+* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+.include $ROOT/build/layout/wur_fgamp_wells.inc
+xwells xamp.st1 xamp.st2 xamp.str1 xamp.str2 vdd 0 wur_fgamp_wells
+
 * DC PATHS
 * reset switches open; 1e9 H from each output to its floating gate holds the reset operating point
 lh1p xamp.out1p xamp.fg1p 1e9
@@ -56,6 +61,12 @@ let clamp1_mv = 1e3*(v(xamp.vcl1) - v(xamp.fg1p))
 let clamp2_mv = 1e3*(v(xamp.vcl2) - v(xamp.fg2p))
 echo "clamp1_mv = $&clamp1_mv"
 echo "clamp2_mv = $&clamp2_mv"
+
+* WELL ESTIMATE NETS
+* a top-node name that the netlist does not carry would leave the well estimate alone on a new
+* node at 0 V, so the lowest of the four is printed
+let wells_low_v = min(min(v(xamp.st1), v(xamp.st2)), min(v(xamp.str1), v(xamp.str2)))
+echo "wells_low_v = $&wells_low_v"
 
 run
 let g = vdb(amp_p, amp_n)

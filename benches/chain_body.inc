@@ -12,6 +12,11 @@ xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 tr
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
+* WELL JUNCTIONS
+* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+.include $ROOT/build/layout/wur_fgamp_wells.inc
+xwells xrx.st1 xrx.st2 xrx.str1 xrx.str2 vdd 0 wur_fgamp_wells
+
 .control
 * STEP CONTROL
 * ngspice drops trtol to 1 for the d_cosim sequencer, which costs many times the run time. The

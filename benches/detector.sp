@@ -68,6 +68,13 @@ vmv_t vdd vdx_t 0
 xh emf vdd vdd iref_h bias_en rst1_n rst2_n ibd_h ibd_h p_h n_h front_end cpad={c_node*1.1-40f}
 xl emf vdd vdd iref_l bias_en rst1_n rst2_n ibd_l ibd_l p_l n_l front_end cpad={c_node*0.9-40f}
 
+* WELL JUNCTIONS
+* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+.include $ROOT/build/layout/wur_fgamp_wells.inc
+xwells_t xt.xamp.st1 xt.xamp.st2 xt.xamp.str1 xt.xamp.str2 vdd 0 wur_fgamp_wells
+xwells_h xh.xamp.st1 xh.xamp.st2 xh.xamp.str1 xh.xamp.str2 vdd 0 wur_fgamp_wells
+xwells_l xl.xamp.st1 xl.xamp.st2 xl.xamp.str1 xl.xamp.str2 vdd 0 wur_fgamp_wells
+
 * trap, because gear damps the match's ringing and read the level 3% low even at twice the tick rate
 .option method=trap reltol=1e-4
 .tran 1n {t_end}

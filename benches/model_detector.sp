@@ -42,6 +42,11 @@ xcmp vdd 0 amp_p amp_n 0 0 dout wur_comparator
 cwdp det_p 0 10f
 cwdn det_n 0 10f
 
+* WELL JUNCTIONS
+* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+.include $ROOT/build/layout/wur_fgamp_wells.inc
+xwells xamp.st1 xamp.st2 xamp.str1 xamp.str2 vdd 0 wur_fgamp_wells
+
 .option method=trap reltol=1e-4
 .tran 1n {t_end}
 

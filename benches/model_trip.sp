@@ -25,6 +25,11 @@ xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 tr
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
+* WELL JUNCTIONS
+* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+.include $ROOT/build/layout/wur_fgamp_wells.inc
+xwells xrx.st1 xrx.st2 xrx.str1 xrx.str2 vdd 0 wur_fgamp_wells
+
 * STEP CONTROL
 * The chain's trtol of 30 reads the detector about a quarter low, so these runs take a
 * breakpoint every 230 ps while the carrier is on, and only then. That is twice the detector

@@ -325,10 +325,12 @@ the bit centres from `valid` on.
 
 These figures are the rows of `signoff run signoff/devwakereceiver.toml` from its value table
 (`{values_name}`). Benches that contain the amplifier core simulate its capacitance-extracted
-layout beside the other blocks' schematics (extracted core). The model rows compare the Python
-model with single-bit chain runs on transistors. For rows with mismatch samples the two ends
-of mean plus and minus three sigma are given. A condition in parentheses is a run at that
-corner with its supply or temperature moved.
+layout beside the other blocks' schematics (extracted core), with an estimate of the junction of
+each of its drawn n-wells to `vss`, which neither the transistor models nor the extraction give
+(the kit's deep n-well diode `ddnwpsub` at the well's drawn area and perimeter). The model rows
+compare the Python model with single-bit chain runs on transistors. For rows with mismatch
+samples the two ends of mean plus and minus three sigma are given. A condition in parentheses is
+a run at that corner with its supply or temperature moved.
 
 Rows of the specification:
 

@@ -6,6 +6,7 @@ sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev PCells
+from wells import write_wells
 
 # DEVICE SIZES (um), as in the schematic
 STAGE = {
@@ -41,6 +42,7 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("wur_fgamp")
 variants = {}
+drawn_wells = []
 
 
 def nm(value):
@@ -211,8 +213,10 @@ def row(items, base, side, gates, drains):
                 groups[-1][2] = x + item.width
             else:
                 groups.append([item.well, x, x + item.width])
-        for _, low, high in groups:
-            rect(NWELL, low - 0.31, base + side * 0.31, high + 0.31, base - side * (height + 0.31))
+        for net, low, high in groups:
+            box = (low - 0.31, base + side * 0.31, high + 0.31, base - side * (height + 0.31))
+            rect(NWELL, *box)
+            drawn_wells.append((net, box))
 
 
 def outward(start, direction, devices):
@@ -578,3 +582,7 @@ options = db.SaveLayoutOptions()
 options.write_context_info = False
 os.makedirs(os.path.dirname(sys.argv[1]), exist_ok=True)
 layout.write(sys.argv[1], options)
+
+# WELL JUNCTIONS
+# the benches' estimate of each well's junction to vss, beside the GDS
+write_wells(os.path.splitext(sys.argv[1])[0] + "_wells.inc", layout, top, NWELL, drawn_wells)

@@ -26,7 +26,9 @@ value tables of the last CI run (copied into `doc/values/` by `make values`) and
 The amplifier core (`wur_fgamp` with its trim array) is drawn by `layout/wur_fgamp.py` and
 extracted with capacitance only. Every bench that contains the core simulates that extracted
 netlist, with the other blocks as transistor schematics with estimated wire loads (they are not
-drawn), so those figures are marked "extracted core". `stability` breaks each loop at its Cf
+drawn), so those figures are marked "extracted core". Each bench also carries an estimate of the
+core's well junctions to `vss`, which neither the extraction nor the transistor models give
+(Design notes, Well junctions in no netlist). `stability` breaks each loop at its Cf
 plate, which the drawn core closes inside, so it runs on the schematic stages. signoff prints
 every row of the models configuration "on the schematic" because undrawn blocks are in each
 bench. The main rows of the specification, from the CI run of `signoff run

@@ -54,6 +54,8 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Latch-up ties after the units.** The row of top units widened stage 1, and DRC found P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b); splitting the inverter PMOS into wells on `st` gave one more LU.a. Well ties now sit at both ends and in the middle of each unit group, with substrate ties beside each bottom device.
 
+**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc` as the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, and every bench that holds the core joins it to the top nodes by name; `stability` joins it to its schematic stages' top nodes. This is an estimate. It puts about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. At fast on the extracted core it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. A top-node name missing from the netlist would leave the estimate alone on a new node at 0 V, so `amplifier` prints the lowest of the four nodes (`well_estimate_nets`).
+
 ## Comparator
 
 **NMOS input pair.** The first comparator had an NMOS pair biased for a 0.55 V common mode. The stage-2 outputs sit at 0.16 V at fast and 0.35 V at slow, so the pair is now PMOS.
@@ -114,6 +116,8 @@ These notes keep the design failures met so far, each with its cause, its fix an
 **Detector rows loaded with 2 pF.** The detector bench loaded each output with 2 pF to `vss`, which read 6 to 7% above the receiver's own level. Every copy in `detector` now drives the amplifier in hold with the disabled comparator and `wur_analog`'s wire estimates, and the resets open 8 and 9 us after `bias_en`. The run takes about 6 minutes at typ and fast and 10 at slow, against about 1 minute before.
 
 **Wire estimate on the gate bias node.** The loaded `detector` reads about 3% below `detector_loaded` at typ (7.60 against 7.83 mV). The cause is the 10 fF wire estimate that `wur_analog` puts on `ib_det`, which `model_detector.sp` leaves out: the same deck with that estimate read 7.574 mV, and 7.718 mV at trtol 1 (typ, extracted core). `detector_loaded` is left as it is, because the model's `trip_detector_level` reads it; it belongs with the model's next revision.
+
+**Benches that named the inside of blocks.** `noise` read the gate resistors' share from the devices `xrbs` and `xrbr` inside the detector, and `bias` loaded the top units through the core's schematic subcircuits, and neither exists once the block is drawn (Design review, F4). `noise` now takes the share as the difference of two `.noise` runs, the second with a noiseless 1 ohm for AC only from each detector gate to `ib_det`, which read 20.010 uV against 20.003 uV from the device names at typ and 20.911 against 20.903 uV at fast. `bias` loads `ib_amp` and `ib_trim` through the core's own ports.
 
 ## Model
 
