@@ -44,7 +44,7 @@ cload dout 0 5f
 * WELL JUNCTIONS
 * an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
-xwells xrx.st1 xrx.st2 xrx.str1 xrx.str2 vdd 0 wur_fgamp_wells
+xwells xrx.xamp.st1 xrx.xamp.st2 xrx.xamp.str1 xrx.xamp.str2 vdd 0 wur_fgamp_wells
 
 * KIT-CELL SEQUENCER
 * On a switched rail these cells stop ngspice with a NaN node when they leave reset or are

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -92,3 +93,55 @@ def test_kit_diode_takes_area_and_perimeter_in_metres(tmp_path):
     values = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("c_well =")]
     assert result.returncode == 0 and values, result.stdout + result.stderr
     assert float(values[0]) == pytest.approx(expected, rel=1e-3)
+
+
+# BENCHES
+def instances(lines):
+    """(name, subcircuit, nodes) of every subcircuit instance among the lines."""
+    found = []
+    for line in lines:
+        fields = [field for field in line.split(";")[0].split() if "=" not in field]
+        if len(fields) > 2 and fields[0].lower().startswith("x"):
+            found.append((fields[0].lower(), fields[-1].lower(), [node.lower() for node in fields[1:-1]]))
+    return found
+
+
+def core_paths(text):
+    """Hierarchical names of every amplifier core that a deck or body instantiates at its top."""
+    inner = {"wur_fgamp": [""], "wur_analog": ["xamp"]}
+    top, body, name = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name, body = words[1].lower(), []
+        elif words[:1] == [".ends"]:
+            inner[name] = [".".join(filter(None, (instance, path))) for instance, kind, _ in instances(body)
+                           for path in inner.get(kind, [])]
+            name = None
+        elif name:
+            body.append(line)
+        else:
+            top.append(line)
+    return sorted(".".join(filter(None, (instance, path))) for instance, kind, _ in instances(top)
+                  for path in inner.get(kind, []))
+
+
+def test_core_paths_of_a_known_deck():
+    deck = "\n".join([".subckt front a b", "xamp a b c wur_fgamp", ".ends front",
+                      "xt 1 2 front", "xana 1 2 3 wur_analog", "xcopy 0 0 wur_fgamp w=1u", "xother 1 2 wur_bias"])
+    assert core_paths(deck) == ["xana.xamp", "xcopy", "xt.xamp"]
+
+
+@pytest.mark.parametrize("path", sorted(p for p in (ROOT / "benches").iterdir() if p.suffix in (".sp", ".inc")),
+                         ids=lambda p: p.name)
+def test_every_core_carries_the_well_estimate_on_its_own_nodes(path):
+    text = path.read_text()
+    wells_lines = [nodes for _, kind, nodes in instances(text.splitlines()) if kind == wells.SUBCIRCUIT]
+    prefixes = sorted({node.rsplit(".", 1)[0] for nodes in wells_lines for node in nodes if "." in node})
+    assert prefixes == core_paths(text)
+    for nodes in wells_lines:
+        tops = nodes[:4]
+        assert [node.rsplit(".", 1)[-1].split("_")[0] for node in tops] == ["st1", "st2", "str1", "str2"]
+        for node in tops:
+            if "." not in node:
+                assert len(re.findall(rf"(?<![\w.]){re.escape(node)}(?![\w.])", text.lower())) > 1, node
