@@ -54,7 +54,7 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Latch-up ties after the units.** The row of top units widened stage 1, and DRC found P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b); splitting the inverter PMOS into wells on `st` gave one more LU.a. Well ties now sit at both ends and in the middle of each unit group, with substrate ties beside each bottom device.
 
-**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc` as the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, and every bench that holds the core joins it to the top nodes by name; `stability` joins it to its schematic stages' top nodes. This is an estimate. It puts about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. At fast on the extracted core it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. A top-node name missing from the netlist would leave the estimate alone on a new node at 0 V, so `amplifier` prints the lowest of the four nodes (`well_estimate_nets`).
+**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc` as the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, and every bench that holds the core joins it to the top nodes by name, as `stability` does on its schematic stages. This is an estimate. It puts about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. At fast on the extracted core it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. At typ it raised the detector level by 0.25% (`detector_loaded` 7.831 to 7.850 mV, `detector_level` 7.609 to 7.627 mV), because the wells hold `st1`, and with it each first floating gate, steadier at the carrier, so less ripple stays on `det_p`. A top-node name that the netlist does not carry leaves the estimate alone on a new node at 0 V with no error, as the first version did in the benches that hold `wur_analog` as `xrx`. A test now checks that every bench names the top nodes of each of its own cores, and `amplifier` prints the lowest of the four nodes (`well_estimate_nets`) against a renamed extraction.
 
 ## Comparator
 
