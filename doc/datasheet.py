@@ -13,8 +13,8 @@ CONFIG = ROOT / "signoff" / "devwakereceiver.toml"
 CORNERS = ["typ", "slow", "fast"]
 
 # NETLIST OF EACH BENCH
-# Every bench that instantiates wur_analog simulates the drawn core's extracted netlist beside the
-# other blocks' schematics; stability builds its loops from the schematic stages.
+# Every bench that instantiates wur_analog or wur_fgamp simulates the drawn core's extracted netlist
+# beside the other blocks' schematics; stability builds its loops from the schematic stages.
 NETLIST = {
     "chain": "extracted core",
     "chain_long": "extracted core",
@@ -29,7 +29,7 @@ NETLIST = {
     "stability": "schematic stages",
     "detector": "extracted core",
     "detector_loaded": "extracted core",
-    "bias": "schematic",
+    "bias": "extracted core",
     "comparator": "schematic",
     "comparator_offset": "schematic",
     "seqsupply": "schematic",
@@ -325,10 +325,12 @@ the bit centres from `valid` on.
 
 These figures are the rows of `signoff run signoff/devwakereceiver.toml` from its value table
 (`{values_name}`). Benches that contain the amplifier core simulate its capacitance-extracted
-layout beside the other blocks' schematics (extracted core). The model rows compare the Python
-model with single-bit chain runs on transistors. For rows with mismatch samples the two ends
-of mean plus and minus three sigma are given. A condition in parentheses is a run at that
-corner with its supply or temperature moved.
+layout beside the other blocks' schematics (extracted core), with an estimate of the junction of
+each of its drawn n-wells to `vss`, which neither the transistor models nor the extraction give
+(the kit's deep n-well diode `ddnwpsub` at the well's drawn area and perimeter). The model rows
+compare the Python model with single-bit chain runs on transistors. For rows with mismatch
+samples the two ends of mean plus and minus three sigma are given. A condition in parentheses is
+a run at that corner with its supply or temperature moved.
 
 Rows of the specification:
 

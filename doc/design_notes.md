@@ -28,7 +28,7 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Inverter gain below its estimate.** The first netlist claimed an inverter gain near 80 at l=1u. `amplifier` measured 44, 53 and 37.5 in stage 1 at typ, slow and fast (extracted), so the stage-1 loop gain was only about 2.5 and the total gain followed the inverters: 82.2 at fast and 81.9 at ff, 1.08 V, 85 C. At l=2u the stage-1 inverter gain is 44.6 to 60 over the corners and crossings.
 
-**Stage current and mirror units.** The stage-1 top device was one 16u/4u device against a diode of four 1u/4u units. The 1 um units conduct more per width, so each stage-1 inverter carried 1.64 to 1.67 uA instead of the 2 uA that its comment claimed, and stage 2 carried 0.445 uA. The diode is now two 2u/4u units, and every top device is built from that unit as separate instances (seven for stage 1, two for stage 2, one for each clamp replica). `bias` loads the top units with both stages in reset and prints each inverter's current. The extra current raised `active_ua` at typ (datasheet, Results).
+**Stage current and mirror units.** The stage-1 top device was one 16u/4u device against a diode of four 1u/4u units. The 1 um units conduct more per width, so each stage-1 inverter carried 1.64 to 1.67 uA instead of the 2 uA that its comment claimed, and stage 2 carried 0.445 uA. The diode is now two 2u/4u units, and every top device is built from that unit as separate instances (seven for stage 1, two for stage 2, one for each clamp replica). `bias` loads `ib_amp` with the core's own diode, both stages in reset, and prints the sum of the top units' currents (`tops_ua`, 5.53 uA at typ for eleven units), because each inverter's current stays inside the drawn core. The extra current raised `active_ua` at typ (datasheet, Results).
 
 **Clamp level above the stored gate.** The clamp replica (1u/4u top, 0.4u NMOS) ran at a higher current density than the inverters and sat 17 mV (typ) and 31 mV (slow) above the stored gate, so the gate-side switch saw up to 1.5 thermal voltages in hold. Each clamp replica is now a slice of its stage on one top unit, at the stage's lengths and current density. Stage 2's slice is a whole inverter and sits within 0.05 mV of `fg2p`. Stage 1's slice needs 0.91u and 0.77u devices against 3.2u and 5.4u, and narrow-width effects leave it 3.6 to 16.5 mV above `fg1p` over the corners (`amplifier`, extracted core). A slice on two units gave 6.5 mV at typ and 8.5 mV at slow on the schematic but costs 0.5 uA, and was not adopted. The rows `clamp_level_stage1` and `clamp_level_stage2` hold both within 20 mV.
 
@@ -61,6 +61,8 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 **Threshold raised by the array wiring.** On the extracted core the code-8 threshold read 1.697, 1.773 and 1.582 mV at typ, slow and fast against 1.603, 1.705 and 1.489 mV on the schematic (`threshold`), and +1.8 mV read `dout` low at slow. The straps and plate lines add about 4 fF onto each gate beside each bit-3 plate, about 6% of the units. The units are now drawn at 2.2 um (7.6 fF).
 
 **Latch-up ties after the units.** The row of top units widened stage 1, and DRC found P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b); splitting the inverter PMOS into wells on `st` gave one more LU.a. Well ties now sit at both ends and in the middle of each unit group, with substrate ties beside each bottom device.
+
+**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc` as the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, and every bench that holds the core joins it to the top nodes by name, as `stability` does on its schematic stages. This is an estimate. It puts about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. At fast on the extracted core it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. At typ it raised the detector level by 0.25% (`detector_loaded` 7.831 to 7.850 mV, `detector_level` 7.609 to 7.627 mV), because the wells hold `st1`, and with it each first floating gate, steadier at the carrier, so less ripple stays on `det_p`. A top-node name that the netlist does not carry leaves the estimate alone on a new node at 0 V with no error, as the first version did in the benches that hold `wur_analog` as `xrx`. A test now checks that every bench names the top nodes of each of its own cores, and `amplifier` prints the lowest of the four nodes (`well_estimate_nets`) against a renamed extraction.
 
 ## Comparator
 
@@ -124,6 +126,8 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 **Detector rows loaded with 2 pF.** The detector bench loaded each output with 2 pF to `vss`, which read 6 to 7% above the receiver's own level. Every copy in `detector` now drives the amplifier in hold with the disabled comparator and `wur_analog`'s wire estimates, and the resets open 8 and 9 us after `bias_en`. The run takes about 6 minutes at typ and fast and 10 at slow, against about 1 minute before.
 
 **Wire estimate on the gate bias node.** The loaded `detector` reads about 3% below `detector_loaded` at typ (7.60 against 7.83 mV). The cause is the 10 fF wire estimate that `wur_analog` puts on `ib_det`, which `model_detector.sp` leaves out: the same deck with that estimate read 7.574 mV, and 7.718 mV at trtol 1 (typ, extracted core). `detector_loaded` is left as it is, because the model's `trip_detector_level` reads it; it belongs with the model's next revision.
+
+**Benches that named the inside of blocks.** `noise` read the gate resistors' share from the devices `xrbs` and `xrbr` inside the detector, and `bias` loaded the top units through the core's schematic subcircuits, and neither exists once the block is drawn (Design review, F4). `noise` now takes the share as the difference of two `.noise` runs, the second with a noiseless 1 ohm for AC only from each detector gate to `ib_det`, which read 20.010 uV against 20.003 uV from the device names at typ and 20.911 against 20.903 uV at fast. `bias` loads `ib_amp` and `ib_trim` through the core's own ports.
 
 ## Model
 
