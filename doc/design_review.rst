@@ -319,3 +319,70 @@ copies.
        history stays in the design notes; the README keeps its table of main results, and the
        design notes and this table point to the datasheet.
      - Reading.
+
+Findings on the leakage repairs
+-------------------------------
+
+After the floating-gate leakage repairs, the netlists, benches, tests and documents were read
+again, with drift runs at fast in a copy on the schematic and the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Fast, extracted core: the drift bench took its gain across a plate step while the
+       outputs drifted 0.39 mV/us, so the gain read 96.4 against 86.8 and the worst sample
+       read 0.374 mV where about 0.415 mV was right. About 0.14 mV at code 8 was not
+       explained by the stated imbalance.
+     - Hidden failure of a binding row
+     - ``drift`` and ``drift_replica`` find the threshold by trip searches at the start and
+       at the end of the window, with decisions 100 us apart, and ``drift_mv`` is their
+       difference. Most of the code-8 term was the reading; the rest (-0.026 mV on the kept
+       core) is output-dependent gate current that no device size moved, and stays
+       (Design notes, Code-8 term). The stage-1 PMOS is 1 um long, Cin2 28 um with Cf2
+       7.8 um, and the stage-1 reset switches 0.3 um wide (Design notes, attempts 4 to 6).
+     - ``drift`` and ``drift_leak_on_replica_gate`` at fast, ten samples each;
+       ``noise_sigma`` at every corner; ``tests/test_drift_read.py`` (known drift of 0.4 mV
+       in both signs within 2%, gain and leak in both orders, a sagging gain, a comparator
+       that never trips, missing decisions).
+   * - F2
+     - Fast, replica side: the differential reading said the threshold rose about 0.10 mV
+       while the search at the end found about 0.25 mV.
+     - The drift figure was uncertain
+     - The trip searches give the figure. The differential reading beside them takes each
+       end's gain from pulses read against the drift line, because at code 8 the outputs sit
+       134 mV from balance where the stages' gain sags as their common mode climbs (88.5 to
+       85.5 on the old core).
+     - Both decks print ``trip_start_mv``, ``trip_end_mv``, ``drift_diff_mv`` and the gain at
+       both ends; on the kept core the two readings agree within 0.015 mV in every sample.
+   * - F4
+     - ``noise`` read the gate resistors' share from devices inside the detector, and
+       ``bias`` loaded the top units with the schematic stages, so both would break once the
+       blocks are drawn.
+     - Blocks drawing the other blocks
+     - The gate resistors' share is the difference of two ``.noise`` runs, the second with a
+       noiseless AC path across each gate resistor at the bench's level; ``bias`` loads the
+       mirrors through ``wur_fgamp``'s own ports.
+     - ``noise_gate_resistors`` and ``noise_sigma`` at every corner; the three bias current
+       rows at typ; ``tests/test_noise.py``.
+   * - F5
+     - The stage PMOS wells on ``st1`` and ``st2`` have no junction in any netlist.
+     - Costs margin, unmeasured
+     - ``make layout`` writes each drawn well's area and perimeter beside the GDS as an
+       estimate on the kit's deep n-well diode (``ddnwpsub``, the nearest model the kit
+       has), and every bench that holds the core includes it.
+     - ``well_estimate_nets`` at every corner, which fails if a bench's node names miss the
+       core; ``threshold`` and ``drift`` at fast; ``tests/test_wells.py``.
+   * - F6
+     - The texts called the bench's imbalance 10% where the device carried about 20%, and
+       gave other figures that no run had made.
+     - Style
+     - Each text takes its figure from a named run; the bench device's share is 2.6 pA
+       against the stage PMOS's 13.0 pA at the fast stored point (schematic operating point).
+     - Reading.
