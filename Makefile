@@ -17,6 +17,10 @@ need_tool = @command -v $(1) >/dev/null || { echo "make $@: $(1) is not installe
 need_kit = @test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set" >&2; exit 1; }; \
 	test -f $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib -a -f $(STDCELL)/spice/sg13g2_stdcell.spice || \
 	{ echo "make $@: no IHP SG13G2 standard cells under $(STDCELL)" >&2; exit 1; }
+# ngspice lowercases every deck line, d_cosim's image path with it, so in a checkout whose path
+# has capitals Icarus finds no image and the sequencer runs with no ports.
+need_lowercase_path = @case "$(CURDIR)" in *[A-Z]*) echo "make $@: the checkout path $(CURDIR) has capital \
+	letters, which ngspice lowercases in the d_cosim image path; check out under a lowercase path" >&2; exit 1;; esac
 need_corner = @case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	*) echo "make $@: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 
@@ -139,6 +143,7 @@ $(BUILD):
 rtl: $(BUILD)/wur_sequencer.vvp
 
 $(BUILD)/wur_sequencer.vvp: $(COSIM_RTL) | $(BUILD)
+	$(need_lowercase_path)
 	$(call need_tool,iverilog)
 	iverilog -g2012 -Wall -s wur_sequencer_cosim -o $@ $(COSIM_RTL)
 

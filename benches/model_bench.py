@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -16,15 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bench_figures  # noqa: E402
 import model_trip  # noqa: E402
 import wur_model  # noqa: E402
+from spice_deck import STDCELL, RunError, check_image_path, flatten, run_ngspice  # noqa: E402
 
 JOBS = 2
 LIMITS = ROOT / "signoff" / "devwakereceiver.limits.toml"
-STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CELL_FILES = {"wur_bias.sp", "wur_detector.sp", "wur_fgamp.sp", "wur_trim.sp", "wur_comparator.sp", "wur_seqsupply.sp"}
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-# ngspice reports these and carries on, so a run that shows one is void; a warning (a singular
-# matrix at the first operating point try, before gmin stepping) is not
-FAILURE = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 
 # RUNS
 # name: (deck, deck parameters, figures read from its log)
@@ -42,31 +36,7 @@ RUNS = {
 NOISE_POST = ["band_uv", "frozen_uv", "ktc2_uv", "sigma_uv"]
 
 
-class RunError(Exception):
-    pass
-
-
 # DECKS
-def flatten(path, root, seen=()):
-    """The file's lines with $ROOT replaced and every .include of the project read in place."""
-    path = Path(path)
-    if path in seen:
-        raise RunError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.replace("$ROOT", str(root))
-        match = INCLUDE.match(line)
-        if match and Path(match.group(1)).is_relative_to(root):
-            included = Path(match.group(1))
-            if included.name in CELL_FILES:
-                raise RunError(f"{path} includes the cell file {included.name}, which the netlist gives")
-            lines.append(f"* {included.relative_to(root)}")
-            lines.extend(flatten(included, root, seen + (path,)))
-        else:
-            lines.append(line)
-    return lines
-
-
 def set_parameters(lines, values):
     """Sets deck parameters on the deck's own .param lines; each one must be found exactly once."""
     done = set()
@@ -91,6 +61,7 @@ def write_deck(name, deck, values, environment):
     folder = Path(environment["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     title, *lines = flatten(ROOT / deck, ROOT)
+    check_image_path(lines, ROOT)
     lines = set_parameters(lines, values)
     stdcell = Path(environment["PDK_ROOT"]) / STDCELL
     text = [title,
@@ -101,25 +72,10 @@ def write_deck(name, deck, values, environment):
     return folder
 
 
-def void_reason(log_text):
-    """The first line of an ngspice log that voids the run, or None."""
-    for line in log_text.splitlines():
-        if FAILURE.search(line) and not line.lstrip().lower().startswith("warning"):
-            return line.strip()
-    return None
-
-
 def run_deck(name, environment):
     deck, values, names = RUNS[name]
     folder = write_deck(name, deck, values, environment)
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
-    failure = void_reason((folder / "run.log").read_text(errors="replace"))
-    if result.returncode != 0 or failure:
-        raise RunError(f"{name}: ngspice returned {result.returncode}"
-                       + (f", '{failure}'" if failure else "") + f" (see {folder}/run.log)")
+    seconds = run_ngspice(name, folder)
     figures = bench_figures.read_figures(folder / "run.log", names)
     if name == "noise":
         figures = noise_post(folder)

@@ -10,7 +10,8 @@ import bench_figures
 import wur_model
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/devwakereceiver.toml"
+# The long configuration includes the models one and adds detector_loaded, which CI runs only inside chain.
+CONFIG = "long/devwakereceiver.toml"
 LIMITS = ROOT / "signoff" / "devwakereceiver.limits.toml"
 BENCHES = ["detector_loaded", "threshold", "amplifier", "noise", "offset", "drift"]
 JOBS = 2

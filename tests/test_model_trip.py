@@ -70,30 +70,11 @@ def test_parameter_not_on_the_deck_fails():
         model_bench.set_parameters([".param ten=2u"], {"emf": 1e-3})
 
 
-def test_flatten_reads_project_includes_and_refuses_cells(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f".include $ROOT/benches/lmatch.inc\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
-    lines = model_bench.flatten(deck, ROOT)
-    assert any(line.startswith(".subckt wur_lmatch") for line in lines)
-    assert f'sim_args=["{ROOT}/x.vvp"]' in lines[-1]
-    deck.write_text(".include $ROOT/ip/wur_fgamp.sp\n")
-    with pytest.raises(model_bench.RunError, match="cell file"):
-        model_bench.flatten(deck, ROOT)
-
-
 def test_trip_log_is_read_and_a_short_one_fails():
     figures = bench_figures.read_figures(CASES / "trip.log", model_bench.TRIP_FIGURES)
     assert figures == {"level_mv": 8.3, "out1_swing_mv": -66.5, "dout_bit": 1.0}
     with pytest.raises(ValueError, match="level_mv is not printed"):
         bench_figures.read_figures(CASES / "trip_short.log", model_bench.TRIP_FIGURES)
-
-
-def test_ngspice_failures_void_a_run():
-    assert "Timestep too small" in model_bench.void_reason((CASES / "trip_short.log").read_text())
-    assert model_bench.void_reason((CASES / "trip.log").read_text()) is None
-    # the trip searches stop and resume, which ngspice reports as an interruption
-    assert model_bench.void_reason("tran simulation interrupted\ndoAnalyses: pause requested\n") is None
-    assert model_bench.void_reason("Error: no such vector out1_diff\n") is not None
 
 
 def test_trip_runs_only_at_the_locked_corners():
@@ -102,9 +83,3 @@ def test_trip_runs_only_at_the_locked_corners():
     assert not model_bench.at_locked_corner({"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "27"})
     with pytest.raises(model_bench.RunError):
         model_bench.at_locked_corner({"SIGNOFF_CORNER": "hot", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
-
-
-def test_operating_point_warning_does_not_void_a_run():
-    log = "Warning: singular matrix:  check node xrx.det_p\n\nNote: Starting dynamic gmin stepping\n"
-    assert model_bench.void_reason(log) is None
-    assert model_bench.void_reason("run simulation(s) aborted\n") is not None
