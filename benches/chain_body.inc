@@ -15,9 +15,8 @@ cload dout 0 5f
 .control
 * STEP CONTROL
 * ngspice drops trtol to 1 for the d_cosim sequencer, which costs many times the run time. The
-* detector rectifies the carrier, so a loose step reads its level low. At 10 the chain's level
-* stays within the 3% of chain_detector_level of the detector into the amplifier in hold.
-set xtrtol=10
+* detector rectifies the carrier, so a loose step reads its level low.
+set xtrtol=12   ; level within 1.5% of detector_loaded at every corner, 14 reads 2.1% low at fast
 save en clk valid dout xrx.det_p xrx.det_n
 tran 10n $&tstop
 

@@ -95,7 +95,8 @@ make chain CORNER=typ     # the whole receiver on transistors at one corner, pri
 .ci/run                   # installs pytest, cocotb and matplotlib, builds from source and the layout, runs the tests, signoff run and the datasheet
 ```
 
-The test command is `make check`.
+The checkout path must have no capital letters, because ngspice lowercases the d_cosim image
+path in every deck; `make rtl` stops in such a checkout. The test command is `make check`.
 
 | Target | Job |
 |---|---|
@@ -120,9 +121,9 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | Bench | One run | Note |
 |---|---|---|
 | `model` | 5.6 to 6.0 min | typ and slow, its block benches and two single-bit chain runs on two processes; 98 s at slow and 85 C, which runs no chain |
-| `chain` | 8.1 to 8.5 min | one run a corner, the chain deck and `detector_loaded` side by side |
+| `chain` | 8.1 to 8.5 min | one run a corner, the chain deck and `detector_loaded` side by side; at `xtrtol` 10, and 12 takes about 8% less (design notes, Chain step) |
 | `current` | 4.0 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
-| `detector_loaded` | 80 to 101 s | the detector driving the amplifier in hold |
+| `detector_loaded` | 80 to 101 s | the detector driving the amplifier in hold, run inside `chain` and `model`; a bench of its own only for `make predict` |
 | `standby` | 84 to 94 s | one run a corner |
 | `seqsupply` | 40 to 50 s | one run a corner |
 | `flow` | 80 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |

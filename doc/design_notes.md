@@ -87,7 +87,7 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Carrier step.** In `detector` the default step gave about 7 points a carrier cycle and read the match 33% low (typ). With gear, even at about 90 points a cycle, the level read 3% low from numerical damping of the match. The detector deck uses trap and a breakpoint tick that is active only while the carrier is on.
 
-**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, about 55 points a carrier cycle, and the first `chain` run at typ did not finish within 12 minutes. At `xtrtol` 30 a run at typ takes about 5.5 minutes, but a copy of the deck read the detector level 7.4 mV against 10.1 mV in `detector` at typ. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4. That step read the level 8% low, and the chain now runs at 10 (Chain step, below).
+**Carrier step in the chain.** With XSPICE devices in the deck ngspice lowers trtol to 1, about 55 points a carrier cycle, and the first `chain` run at typ did not finish within 12 minutes. At `xtrtol` 30 a run at typ takes about 5.5 minutes, but a copy of the deck read the detector level 7.4 mV against 10.1 mV in `detector` at typ. Loosening reltol to 2e-4 as well cut the run to 4 minutes but halved the level read, so reltol stays at 1e-4. That step read the level 8% low, and the chain now runs at 12 (Chain step, below).
 
 **Control variable named like a node.** In the trip search's own test the stand-in comparator's output node was named `decided`, like the search's variable, and the search read that node's whole vector as its decision. It converged to -0.17 mV for a comparator that trips at +0.37 mV. No bench names a node like a variable of the search.
 
@@ -109,11 +109,26 @@ These notes keep the design failures met so far, each with its cause, its fix an
 
 **Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates still move up to about 185 uV at fast over the last 0.4 us of their reset against the 200 uV row: the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only.
 
-**Chain step.** At `xtrtol` 7, 10 and 14 the chain read the detector level at its first '1' as 7.929, 7.885 and 7.782 mV, in 533, 468 and 390 s (typ, three runs side by side, extracted core), against 7.83 mV in `detector_loaded`. The chain decks now take 10, and `chain` runs the `detector_loaded` deck beside the chain at the same corner, so `chain_detector_level` holds their ratio within 3%.
+**Chain step.** The chain first ran at `xtrtol` 10, which read the detector level at its first '1' within 0.8% of `detector_loaded` at every corner. We ran copies of the chain deck at 10, 12, 14 and 20 at typ, slow and fast (extracted core, three runs at a time on this machine) against `detector_loaded` at the same corner (7.831, 9.792 and 6.584 mV):
+
+| `xtrtol` | typ mV | typ ratio | typ s | slow mV | slow ratio | slow s | fast mV | fast ratio | fast s |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 | 7.846 | 1.002 | 585 | 9.817 | 1.003 | 555 | 6.529 | 0.992 | 570 |
+| 12 | 7.802 | 0.996 | 515 | 9.766 | 0.997 | 530 | 6.491 | 0.986 | 526 |
+| 14 | 7.744 | 0.989 | 470 | 9.705 | 0.991 | 495 | 6.443 | 0.979 | 455 |
+| 20 | 7.562 | 0.966 | 395 | 9.477 | 0.968 | 400 | 6.275 | 0.953 | 380 |
+
+Every run decoded 0101 with no bit errors and woke in 15.0 us. At 20 the level falls out of the 0.97 to 1.03 of `chain_detector_level` at every corner, and at 14 fast keeps only 0.9% of margin. The chain decks now run at 12, whose worst ratio (0.986 at fast) stays 1.4% inside the band, and which saves about 8% of the run time against 10.
 
 **Detector rows loaded with 2 pF.** The detector bench loaded each output with 2 pF to `vss`, which read 6 to 7% above the receiver's own level. Every copy in `detector` now drives the amplifier in hold with the disabled comparator and `wur_analog`'s wire estimates, and the resets open 8 and 9 us after `bias_en`. The run takes about 6 minutes at typ and fast and 10 at slow, against about 1 minute before.
 
 **Wire estimate on the gate bias node.** The loaded `detector` reads about 3% below `detector_loaded` at typ (7.60 against 7.83 mV). The cause is the 10 fF wire estimate that `wur_analog` puts on `ib_det`, which `model_detector.sp` leaves out: the same deck with that estimate read 7.574 mV, and 7.718 mV at trtol 1 (typ, extracted core). `detector_loaded` is left as it is, because the model's `trip_detector_level` reads it; it belongs with the model's next revision.
+
+**Parameters given to the chain bench.** `signoff sim ... chain --corner typ --at emf=0.00317` ran the -40 dBm case and printed its 7.85 mV level. The chain bench wrote its deck through the model bench's writer, and the deck's own `.param ten=2u code=8 emf=6.325m` came after the header's `.param emf=0.00317`. ngspice takes the last `.param` of a name for every line that uses it, earlier lines and `.csparam` included. The chain bench now writes its own decks (`chain_bench.py`) and repeats the header's `.param` lines after the deck, and it refuses a parameter that none of its decks names. The same run then printed 2.042 mV in the chain and 2.063 mV in `detector_loaded` (typ, extracted core), 0.26 of the -40 dBm levels, as the square law gives for -46 dBm, with no bit errors.
+
+**Checkout paths with capitals.** ngspice lowercases every deck line, double-quoted strings too, so the d_cosim image path `$ROOT/build/rtl/wur_sequencer.vvp` named a file that did not exist in a checkout under a folder with capitals. Icarus printed 'Unable to open input file', d_cosim ran with no ports and only warnings, and the chain read 'valid never rises'. Only a `.model` line's `file="..."` keeps its case, and a string parameter in `sim_args` is lowercased as well. signoff runs the plain decks in folders of its own, so a path relative to the run folder is no fix either. `make rtl` therefore stops in such a checkout with a message that names the cause, both bench runners refuse a co-simulated deck there, and 'Unable to open input file' voids a run.
+
+**The detector into the amplifier in hold ran three times a corner.** `detector_loaded` ran as its own bench, again inside `chain` and again inside `model` at typ and slow. `detector_level_loaded` now reads the level that `chain` prints from its own run of the deck, and the stand-alone bench moved to `long/devwakereceiver.toml`, where `make predict` runs it. This saves one run of 80 to 101 s a corner in CI.
 
 ## Model
 
