@@ -28,7 +28,6 @@ NETLIST = {
     "amplifier": "extracted core",
     "stability": "schematic stages",
     "detector": "extracted core",
-    "detector_loaded": "extracted core",
     "bias": "schematic",
     "comparator": "schematic",
     "comparator_offset": "schematic",

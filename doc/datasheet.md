@@ -133,7 +133,7 @@ Rows of the project, each block's own figures:
 | larger of the two first floating gates' gate current at the stored switching point, read as the DC current of the bench's hold path (kit tunnelling model); 5 pA of drift share at a 10% imbalance | at most 50 | pA |  |  | 18.29 | `amplifier` | extracted core |
 | stage 1's T-switch clamp level minus the stored voltage of fg1p, at the reset operating point | within 20 | mV | 10.06 | 16.49 | 3.607 | `amplifier` | extracted core |
 | stage 2's T-switch clamp level minus the stored voltage of fg2p, at the reset operating point | within 20 | mV | 0.01249 | 0.02717 | -0.04157 | `amplifier` | extracted core |
-| detector level at -40 dBm, match tuned, driving the amplifier in hold, the level that the model takes | at least 3 | mV | 7.831 | 9.792 | 6.584 | `detector_loaded` | extracted core |
+| detector level at -40 dBm, match tuned, driving the amplifier in hold (detector_loaded deck, run inside chain), the level that the model takes | at least 3 | mV | 7.831 | 9.792 | 6.584 | `chain` | extracted core |
 | detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 0.996 | 0.9963 |  | `model` | model |
 | comparator decision time with 1 mV input at 0.12 V and 0.45 V common mode | at most 200 | ns | 5.871 | 8.736 | 4.818 | `comparator` | schematic |
 | wrong or missing comparator decisions over the bench's steps | at most 0 |  | 0 | 0 | 0 | `comparator` | schematic |
