@@ -108,7 +108,7 @@ path in every deck; `make rtl` stops in such a checkout. The test command is `ma
 | `make mismatch CORNER=typ` | 30 offset samples |
 | `make layout` | draws the amplifier core into `build/layout/wur_fgamp.gds` (`$PYTHON_EXE` with the klayout module) |
 | `make extract CORNER=typ` | extracts the core and reruns `offset` and `drift` on it at that corner |
-| `make crossings JOBS=2` | each block's shortest bench, the supply switch and power-down at the five corner crossings, outside CI, about 12 minutes on two processes |
+| `make crossings JOBS=4` | each block's shortest bench, the supply switch and power-down at the five corner crossings, outside CI, about 17 minutes on four processes |
 | `make check` | builds the sequencer image, the kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
 | `make rtl`, `make synth` | the Icarus image for d_cosim and the kit-cell netlist |
 | `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |

@@ -117,7 +117,7 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 
 **Benches that never ran.** `sequencer_cosim` and `sequencer_leak` stood in the models configuration with no row, so signoff never ran them, and the review table named `sequencer_leak` as a cover. `seqsupply` took the place of the first, with rows at every corner, and the second was removed because `standby` runs the same kit cells behind the switch. The long records `chain_long` and `sequencer_wake` moved to `long/devwakereceiver.toml`, outside CI.
 
-**Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates still move up to about 185 uV at fast over the last 0.4 us of their reset against the 200 uV row: the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only.
+**Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates then moved up to 178.2 uV at fast over the last 0.4 us of their reset against the 200 uV row (`threshold`, extracted core): the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only. Smaller stage-1 reset switches brought it to 116.2 uV (Floating-gate leakage and drift, attempt 6).
 
 **Drift read across a drifting step.** The drift row took its gain from the output's change across a plate step at 117 us, read from 116 to 116.5 us and from 121 to 121.5 us. The outputs kept drifting through those 5 us, so the gain read about 10% high and the drift about 10% low. At code 8 the differential reading also sits 134 mV from balance, where the stages' transfer sags as their common mode climbs. On the old core the replica side's differential reading gave +0.107 mV while trip searches found the threshold 0.251 mV higher at the end (`drift_replica`, fast, nominal, extracted core). `drift` and `drift_replica` now find the threshold by an 11-decision trip search at the start and at the end of the window, with decisions 100 us apart, and `drift_mv` is their difference. The differential reading stays beside it as `drift_diff_mv`, with the gain of small pulses on the bench plate read against the drift line and taken at each end. On the old core that gain fell from 88.5 to 85.5 over the window, and the reading moved to +0.187 mV. The remaining 0.064 mV is probably the transfer's curvature so far from balance, which a 0.2 mV pulse cannot see, but no run separated it. On the new core the two readings agree within 0.015 mV in every sample, and the known-answer tests hold both within 2% at 0.4 mV.
 
