@@ -361,6 +361,19 @@ again, with drift runs at fast in a copy on the schematic and the extracted core
        85.5 on the old core).
      - Both decks print ``trip_start_mv``, ``trip_end_mv``, ``drift_diff_mv`` and the gain at
        both ends; on the kept core the two readings agree within 0.015 mV in every sample.
+   * - F3
+     - CI ran ``detector_loaded`` up to three times a corner, and the chain ran through the
+       model bench's writer, which edits ``.param`` lines by pattern. A clean clone took 34
+       minutes with other runs on the same cores.
+     - Costs the CI time that the correlator needs
+     - ``chain_bench.py`` writes and runs its decks with a small runner of its own through
+       ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, sharing include flattening and the
+       log's void reasons with the model bench; ``detector_level_loaded`` reads the chain
+       bench's own run of the deck, and the stand-alone bench moved outside CI. The chain
+       decks run at ``xtrtol=12``, the loosest step whose worst ratio (0.986 at fast) stays
+       1% inside the band (Design notes, Chain step).
+     - ``chain_detector_level`` and ``detector_level_loaded`` at every corner; the CI time
+       in the README (Bench run times).
    * - F4
      - ``noise`` read the gate resistors' share from devices inside the detector, and
        ``bias`` loaded the top units with the schematic stages, so both would break once the
@@ -386,3 +399,24 @@ again, with drift runs at fast in a copy on the schematic and the extracted core
      - Each text takes its figure from a named run; the bench device's share is 2.6 pA
        against the stage PMOS's 13.0 pA at the fast stored point (schematic operating point).
      - Reading.
+   * - F7
+     - A checkout under a folder with a capital letter: ngspice lowercases the d_cosim image
+       path, Icarus cannot open it, and every co-simulated bench reads 'valid never rises'
+       with only warnings.
+     - Hidden failure for a user
+     - No path string survives the lowercasing, so ``make rtl`` stops in such a checkout
+       with a message that names the cause, both bench runners refuse a co-simulated deck
+       there, and 'Unable to open input file' voids a run. The co-simulated benches still do
+       not run in such a checkout.
+     - ``tests/test_spice_deck.py``: a lowercase copy runs a short co-simulated deck in which
+       ``valid`` rises, and a copy under ``CapsCheckout`` stops at ``make rtl`` and in the
+       runner before any run.
+   * - F8
+     - ``chain --at emf=0.00317`` and ``--at code=15`` ran the pin case, because the deck's
+       own ``.param`` line came after the header's.
+     - A check silently runs another case
+     - ngspice takes the last ``.param`` of a name, so the chain bench repeats the header's
+       ``.param`` lines after the deck, and refuses a parameter that none of its decks names.
+     - ``tests/test_chain_bench.py``; ``chain --corner typ --at emf=0.00317`` printed
+       2.042 mV against 7.85 mV at -40 dBm (Design notes, Parameters given to the chain
+       bench).
