@@ -23,7 +23,7 @@ rsn inn det_n 35k
 xamp vdd 0 det_p det_n ib_amp ib_trim on on on 0 0 0 0 amp_p amp_n wur_fgamp
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xamp.st1 xamp.st2 xamp.str1 xamp.str2 vdd 0 wur_fgamp_wells
 

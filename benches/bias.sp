@@ -33,7 +33,7 @@ vmcore vdd vdd_core 0
 xamp vdd_core 0 det_p det_n ibax ibtx bias_en 0 0 0 0 0 0 amp_p amp_n wur_fgamp
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xamp.st1 xamp.st2 xamp.str1 xamp.str2 vdd_core 0 wur_fgamp_wells
 

@@ -69,7 +69,7 @@ xh emf vdd vdd iref_h bias_en rst1_n rst2_n ibd_h ibd_h p_h n_h front_end cpad={
 xl emf vdd vdd iref_l bias_en rst1_n rst2_n ibd_l ibd_l p_l n_l front_end cpad={c_node*0.9-40f}
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells_t xt.xamp.st1 xt.xamp.st2 xt.xamp.str1 xt.xamp.str2 vdd 0 wur_fgamp_wells
 xwells_h xh.xamp.st1 xh.xamp.st2 xh.xamp.str1 xh.xamp.str2 vdd 0 wur_fgamp_wells

@@ -43,7 +43,7 @@ cwdp det_p 0 10f
 cwdn det_n 0 10f
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xamp.st1 xamp.st2 xamp.str1 xamp.str2 vdd 0 wur_fgamp_wells
 

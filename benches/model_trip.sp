@@ -26,7 +26,7 @@ xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en d
 cload dout 0 5f
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xrx.xamp.st1 xrx.xamp.st2 xrx.xamp.str1 xrx.xamp.str2 vdd 0 wur_fgamp_wells
 

@@ -51,7 +51,7 @@ vcin2 xcopy.out1p 0 dc 0
 vcdrive cfg_drive xcopy.fg2p dc 0
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xana.xamp.st1 xana.xamp.st2 xana.xamp.str1 xana.xamp.str2 vdd 0 wur_fgamp_wells
 xwells_copy xcopy.st1 xcopy.st2 xcopy.str1 xcopy.str2 0 0 wur_fgamp_wells

@@ -1,7 +1,7 @@
 wur residual offset after auto-zero, input-referred with the comparator, code 0
 
 .param ten=2u code=0 tstep=1 vstep=0
-.option method=gear reltol=1e-4 klu gmin=1e-15     ; gmin: timestep failures at comparator decisions otherwise, as in the comparator benches
+.option method=gear reltol=1e-4 klu gmin=1e-15 chgtol=1e-16     ; gmin and chgtol: timestep failures at comparator decisions otherwise
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/sequencer_cosim.inc
 .include $ROOT/ip/wur_analog.sp
@@ -9,7 +9,7 @@ wur residual offset after auto-zero, input-referred with the comparator, code 0
 xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xana.xamp.st1 xana.xamp.st2 xana.xamp.str1 xana.xamp.str2 vdd 0 wur_fgamp_wells
 

@@ -57,7 +57,7 @@ lh2pb x2p_b fg2p_b 1e9
 lh2nb x2n_b fg2n_b 1e9
 
 * WELL JUNCTIONS
-* an estimate from the drawn wells (ddnwpsub), which neither PSP nor the extraction gives
+* an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells_a st1_a st2_a str1_a str2_a vdd 0 wur_fgamp_wells
 xwells_b st1_b st2_b str1_b str2_b vdd 0 wur_fgamp_wells

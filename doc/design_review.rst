@@ -388,8 +388,8 @@ again, with drift runs at fast in a copy on the schematic and the extracted core
      - The stage PMOS wells on ``st1`` and ``st2`` have no junction in any netlist.
      - Costs margin, unmeasured
      - ``make layout`` writes each drawn well's area and perimeter beside the GDS as an
-       estimate on the kit's deep n-well diode (``ddnwpsub``, the nearest model the kit
-       has), and every bench that holds the core includes it.
+       estimate, the zero-bias capacitance of the kit's deep n-well diode (``ddnwpsub``, the
+       nearest model the kit has), and every bench that holds the core includes it.
      - ``well_estimate_nets`` at every corner, which fails if a bench's node names miss the
        core; ``threshold`` and ``drift`` at fast; ``tests/test_wells.py``.
    * - F6

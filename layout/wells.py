@@ -1,10 +1,22 @@
 import klayout.db as db
 
 # PSP has no well diode and the extraction is capacitance only, so a drawn n-well's junction to vss
-# appears in no netlist. The benches take the kit's deep n-well to substrate diode at each well's
-# drawn area and perimeter, the nearest model that the kit has, as an estimate.
-MODEL = "ddnwpsub"
+# appears in no netlist. The benches take the zero-bias capacitance of the kit's deep n-well to
+# substrate diode (ddnwpsub) at each well's drawn area and perimeter, the nearest model that the kit
+# has, as an estimate. At zero bias it is the largest that the wells reach under their reverse bias.
+# The diode itself is not used: its reverse current is a few fA here, and as a junction it stopped an
+# offset sample at fast with 'timestep too small'.
 SUBCIRCUIT = "wur_fgamp_wells"
+
+# ddnwpsub at xd = 0: area and sidewall capacitance per um2 and um, and a fixed corner of 14.4 um
+AREA_F_UM2 = 70.13e-18
+SIDEWALL_F_UM = 471.3008e-18
+CORNER_F = 389.8354e-18 * 14.4
+
+
+def zero_bias_capacitance(area, perimeter):
+    """ddnwpsub's capacitance at zero bias, in F, for a well of area um2 and perimeter um."""
+    return AREA_F_UM2 * area + SIDEWALL_F_UM * perimeter + CORNER_F
 
 
 def well_sizes(layout, cell, layer, drawn):
@@ -33,14 +45,15 @@ def well_deck(wells, ground="vss"):
     nets = sorted({net for net, _, _ in wells})
     if ground in nets:
         raise ValueError(f"a well is drawn on {ground}")
-    lines = [f"* n-well junctions to {ground}, an estimate from the drawn wells ({MODEL}, area and perimeter)",
+    lines = [f"* n-well junctions to {ground}, an estimate from the drawn wells (ddnwpsub at zero bias)",
              f".subckt {SUBCIRCUIT} {' '.join(nets + [ground])}"]
     count = {}
     for net, area, perimeter in wells:
         if area <= 0 or perimeter <= 0:
             raise ValueError(f"a well on {net} has no area")
         count[net] = count.get(net, 0) + 1
-        lines.append(f"x{net}_{count[net]} {net} {ground} {MODEL} ab={area:.4f}p pb={perimeter:.4f}u")
+        capacitance = zero_bias_capacitance(area, perimeter)
+        lines.append(f"c{net}_{count[net]} {net} {ground} {capacitance * 1e15:.4f}f")
     lines.append(f".ends {SUBCIRCUIT}")
     return "\n".join(lines) + "\n"
 

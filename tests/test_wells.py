@@ -58,9 +58,10 @@ def test_deck_has_a_diode_for_each_well():
     text = wells.well_deck([("st1", 100.0, 50.0), ("st1", 20.0, 18.0), ("str1", 55.554, 33.04)])
     lines = text.splitlines()
     assert lines[1] == ".subckt wur_fgamp_wells st1 str1 vss"
-    assert lines[2:5] == ["xst1_1 st1 vss ddnwpsub ab=100.0000p pb=50.0000u",
-                          "xst1_2 st1 vss ddnwpsub ab=20.0000p pb=18.0000u",
-                          "xstr1_1 str1 vss ddnwpsub ab=55.5540p pb=33.0400u"]
+    # 70.13 aF/um2, 471.3 aF/um and 5.61 fF of corner, at zero bias
+    assert lines[2:5] == ["cst1_1 st1 vss 36.1917f",
+                          "cst1_2 st1 vss 15.4996f",
+                          "cstr1_1 str1 vss 25.0814f"]
     assert lines[-1] == ".ends wur_fgamp_wells"
 
 
@@ -72,27 +73,47 @@ def test_deck_refuses_a_well_on_ground_or_of_no_area():
 
 
 # KIT DIODE
-def test_kit_diode_takes_area_and_perimeter_in_metres(tmp_path):
-    # 100 um2 and 50 um at zero bias: ddnwpsub's area, sidewall and fixed corner capacitances
-    expected = 70.13e-18 * 100 + 471.3008e-18 * 50 + 389.8354e-18 * 14.4
+def well_capacitance(tmp_path, name, body, bias):
+    """Small-signal capacitance at 1 MHz of a well of 100 um2 and 50 um at a reverse bias."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerDIO.lib"
     deck = "\n".join([
         "well junction estimate",
         f".lib {kit} dio_tt",
-        wells.well_deck([("st1", 100.0, 50.0)]),
-        "vwell well 0 dc 0 ac 1",
-        "xwells well 0 wur_fgamp_wells",
+        body,
+        f"vwell well 0 dc {bias} ac 1",
         ".control",
         "ac lin 1 1meg 1meg",
         "let c_well = -imag(i(vwell))/(2*pi*1meg)",
         "echo \"c_well = $&c_well\"",
         ".endc",
         ".end"])
-    (tmp_path / "well.sp").write_text(deck + "\n")
-    result = subprocess.run(["ngspice", "-b", "well.sp"], cwd=tmp_path, capture_output=True, text=True)
+    (tmp_path / f"{name}.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
     values = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("c_well =")]
     assert result.returncode == 0 and values, result.stdout + result.stderr
-    assert float(values[0]) == pytest.approx(expected, rel=1e-3)
+    return float(values[0])
+
+
+def test_estimate_at_zero_bias(tmp_path):
+    # the area, sidewall and fixed corner capacitances of ddnwpsub's model at zero bias
+    expected = 70.13e-18 * 100 + 471.3008e-18 * 50 + 389.8354e-18 * 14.4
+    body = wells.well_deck([("st1", 100.0, 50.0)]) + "xwells well 0 wur_fgamp_wells"
+    assert well_capacitance(tmp_path, "estimate", body, 0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_estimate_equals_the_kit_diode_at_zero_bias(tmp_path):
+    estimate = wells.well_deck([("st1", 100.0, 50.0)]) + "xwells well 0 wur_fgamp_wells"
+    kit = "xkit well 0 ddnwpsub ab=100p pb=50u"
+    assert well_capacitance(tmp_path, "estimate", estimate, 0) == pytest.approx(
+        well_capacitance(tmp_path, "kit", kit, 0), rel=1e-3)
+
+
+@pytest.mark.parametrize("bias", [0.3, 0.8])
+def test_estimate_bounds_the_kit_diode_under_reverse_bias(tmp_path, bias):
+    estimate = wells.well_deck([("st1", 100.0, 50.0)]) + "xwells well 0 wur_fgamp_wells"
+    kit = "xkit well 0 ddnwpsub ab=100p pb=50u"
+    reverse = well_capacitance(tmp_path, "kit", kit, bias)
+    assert well_capacitance(tmp_path, "estimate", estimate, bias) > reverse > 0.5 * reverse
 
 
 # BENCHES

@@ -62,7 +62,7 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 
 **Latch-up ties after the units.** The row of top units widened stage 1, and DRC found P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b); splitting the inverter PMOS into wells on `st` gave one more LU.a. Well ties now sit at both ends and in the middle of each unit group, with substrate ties beside each bottom device.
 
-**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc` as the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, and every bench that holds the core joins it to the top nodes by name, as `stability` does on its schematic stages. This is an estimate. It puts about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. At fast on the extracted core it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. At typ it raised the detector level by 0.25% (`detector_loaded` 7.831 to 7.850 mV, `detector_level` 7.609 to 7.627 mV), because the wells hold `st1`, and with it each first floating gate, steadier at the carrier, so less ripple stays on `det_p`. A top-node name that the netlist does not carry leaves the estimate alone on a new node at 0 V with no error, as the first version did in the benches that hold `wur_analog` as `xrx`. A test now checks that every bench names the top nodes of each of its own cores, and `amplifier` prints the lowest of the four nodes (`well_estimate_nets`) against a renamed extraction.
+**Well junctions in no netlist.** The inverter PMOS sit in wells on `st1` and `st2`, and the clamp replicas' PMOS in wells on `str1` and `str2`, but PSP has no well diode and the extraction is capacitance only, so no bench simulated the wells' junctions to `vss` (Design review, F5). `make layout` now writes every drawn well's area and perimeter into `build/layout/wur_fgamp_wells.inc`, and every bench that holds the core joins it to the top nodes by name, as `stability` does on its schematic stages. This is an estimate. It first used the kit's deep n-well to substrate diode `ddnwpsub`, the nearest model that the kit has, which put about 39 fF on `st1` (two wells of 55.6 um2) and 25 fF on `st2` (two of 21.7 um2) at typ. On the old core, at fast on the extracted core, it moved `reset_settling_stage2` from 178.2 to 177.4 uV, drift from 0.3464 to 0.3465 mV (sample 1), `stage2_common_mode_end` from 0.32996 to 0.33000 V and noise sigma from 78.48 to 78.49 uV, and left the gain, bandwidth, threshold and phase margins unchanged. At typ it raised the detector level by 0.25% (`detector_loaded` 7.831 to 7.850 mV, `detector_level` 7.609 to 7.627 mV), because the wells hold `st1`, and with it each first floating gate, steadier at the carrier, so less ripple stays on `det_p`. A top-node name that the netlist does not carry leaves the estimate alone on a new node at 0 V with no error, as the first version did in the benches that hold `wur_analog` as `xrx`. A test now checks that every bench names the top nodes of each of its own cores, and `amplifier` prints the lowest of the four nodes (`well_estimate_nets`) against a renamed extraction.
 
 ## Comparator
 
@@ -118,6 +118,8 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 **Benches that never ran.** `sequencer_cosim` and `sequencer_leak` stood in the models configuration with no row, so signoff never ran them, and the review table named `sequencer_leak` as a cover. `seqsupply` took the place of the first, with rows at every corner, and the second was removed because `standby` runs the same kit cells behind the switch. The long records `chain_long` and `sequencer_wake` moved to `long/devwakereceiver.toml`, outside CI.
 
 **Settling rows that could not fail.** `detector_gate_settling`, `reset_settling_stage1` and `reset_settling_stage2` read the change of the difference of two matched halves in runs without mismatch, so a gate bias or reset loop a hundred times slower read the same. Each row now reads the larger change of either node, and of their difference, against the node's own value at the end of the window (`settle_read.inc`). In its test an RC node with a time constant a hundred times longer reads 295.9 uV and the settled node reads 0. Stage 2's gates then moved up to 178.2 uV at fast over the last 0.4 us of their reset against the 200 uV row (`threshold`, extracted core): the common step that `rst1` puts on both stage-1 outputs settles slowly through stage 2's common-mode reset loop, whose inverters share their starve devices. This is common mode only. Smaller stage-1 reset switches brought it to 116.2 uV (Floating-gate leakage and drift, attempt 6).
+
+**Offset sample stopped by the well estimate.** In the clean-clone CI run of the kept core, offset sample 9 at fast stopped with 'timestep too small' 3 ns after the clock edge at 24 us, with the blame on the area diode of `ddnwpsub` on `st1`. With the diode's capacitance alone, or as linear capacitors of other values, it still stopped at the same instant and blamed `clk`, while without the wells it ran, so the wells only moved a decision onto a bad step. The same deck ran with trap integration or with `chgtol=1e-16`. The estimate is now the zero-bias capacitance of `ddnwpsub` as a linear capacitor on each well, the largest that the wells reach under their reverse bias (their reverse current is a few fA), and the offset deck takes `chgtol=1e-16` beside its `gmin=1e-15`. The 90 offset samples then ran without a stop.
 
 **Drift read across a drifting step.** The drift row took its gain from the output's change across a plate step at 117 us, read from 116 to 116.5 us and from 121 to 121.5 us. The outputs kept drifting through those 5 us, so the gain read about 10% high and the drift about 10% low. At code 8 the differential reading also sits 134 mV from balance, where the stages' transfer sags as their common mode climbs. On the old core the replica side's differential reading gave +0.107 mV while trip searches found the threshold 0.251 mV higher at the end (`drift_replica`, fast, nominal, extracted core). `drift` and `drift_replica` now find the threshold by an 11-decision trip search at the start and at the end of the window, with decisions 100 us apart, and `drift_mv` is their difference. The differential reading stays beside it as `drift_diff_mv`, with the gain of small pulses on the bench plate read against the drift line and taken at each end. On the old core that gain fell from 88.5 to 85.5 over the window, and the reading moved to +0.187 mV. The remaining 0.064 mV is probably the transfer's curvature so far from balance, which a 0.2 mV pulse cannot see, but no run separated it. On the new core the two readings agree within 0.015 mV in every sample, and the known-answer tests hold both within 2% at 0.4 mV.
 
