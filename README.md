@@ -38,13 +38,13 @@ signoff/devwakereceiver.toml`, with the bench that printed each:
 |---|---|---|---|---|---|---|
 | Chain bit errors, wake from power-down then 0, 1, 0, 1 at -40 dBm | 0 | 0 | 0 | 0 | `chain` | extracted core |
 | Wake-up, `en` to the first decision after which all are right | at most 20 us | 15.0 us | 15.0 us | 15.0 us | `chain` | extracted core |
-| Chain's detector level at its first '1' over `detector_loaded` at the same corner | 0.97 to 1.03 | 1.002 | 1.003 | 0.992 | `chain` | extracted core |
-| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.086 / 0.086 mV | -0.074 / 0.071 mV | -0.095 / 0.099 mV | `offset` | extracted core |
-| Drift over 100 us at code 8, worst of 10 samples, estimated gate-current imbalance on `fg1p` / on `fg1n` | within 0.4 mV | | | 0.374 / -0.113 mV | `drift`, `drift_replica` | extracted core |
-| Active current, with the kit-cell sequencer's clocked current | at most 26 uA | 12.97 uA | | | `current` | extracted core |
-| Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 55.7 nA | `standby` | extracted core |
+| Chain's detector level at its first '1' over `detector_loaded` at the same corner | 0.97 to 1.03 | 0.998 | 0.998 | 0.987 | `chain` | extracted core |
+| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.100 / 0.100 mV | -0.089 / 0.086 mV | -0.110 / 0.113 mV | `offset` | extracted core |
+| Drift over 100 us at code 8, the threshold's movement between trip searches, worst of 10 samples, estimated gate-current imbalance on `fg1p` / on `fg1n` | within 0.4 mV | | | -0.171 / +0.132 mV | `drift`, `drift_replica` | extracted core |
+| Active current, with the kit-cell sequencer's clocked current | at most 26 uA | 12.98 uA | | | `current` | extracted core |
+| Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 55.4 nA | `standby` | extracted core |
 | Phase margin, stage 1 / stage 2 | at least 60 deg | 130 / 116 deg | 127 / 115 deg | 133 / 118 deg | `stability` | schematic stages |
-| Model trip power minus transistor trip power, code 8 | within 1.0 dB | +0.26 dB | +0.53 dB | | `model` | model against extracted core |
+| Model trip power minus transistor trip power, code 8 | within 1.0 dB | +0.26 dB | +0.50 dB | | `model` | model against extracted core |
 | Model sensitivity at a bit error rate of 1e-3, half-signal code (stretch) | at most -46 dBm | | -50.0 dBm at 85 C | | `model` | model |
 | Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | `sequencer` | RTL |
 | Route violations; worst setup and hold slack, slow and fast Liberty with 5% derate | 0; at least 0 ns | 0; setup 598.8 / 599.4 ns, hold 0.384 / 0.102 ns (slow / fast) | | | `flow` | routed layout |
@@ -59,7 +59,7 @@ to the level of the detector driving the amplifier in hold (`trip_detector_level
 detector bench's own 2 pF load reads about 6% higher.
 
 The drawn core alone is signed off by `signoff run signoff/wur_fgamp.toml` (kind analog): zero
-DRC errors, an LVS match of 137 devices and 15 ports, and 28,270 um2. Its planted fault (a trim bus on the wrong floating gate) fails LVS.
+DRC errors, an LVS match of 137 devices and 15 ports, and 28,593 um2. Its planted fault (a trim bus on the wrong floating gate) fails LVS.
 
 ![Drawn amplifier core](doc/wur_fgamp_layout.png)
 
@@ -123,7 +123,7 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | Bench | One run | Note |
 |---|---|---|
 | `model` | 5.6 to 6.0 min | typ and slow, its block benches and two single-bit chain runs on two processes; 98 s at slow and 85 C, which runs no chain |
-| `chain` | 8.1 to 8.5 min | one run a corner, the chain deck and `detector_loaded` side by side; at `xtrtol` 10, and 12 takes about 8% less (design notes, Chain step) |
+| `chain` | 9 min | at fast in the CI run of commit aa3ea74; one run a corner, the chain deck at `xtrtol` 12 and `detector_loaded` side by side |
 | `current` | 4.0 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
 | `detector_loaded` | 80 to 101 s | the detector driving the amplifier in hold, run inside `chain` and `model`; a bench of its own only for `make predict` |
 | `standby` | 84 to 94 s | one run a corner |
@@ -139,10 +139,11 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 | `sequencer_wake` | about 15 min | `make sequencer-wake`, outside CI; steps held to 0.25 ns; stops at slow |
 | `chain_long` | 31 to 32 min | `make chain-long` at each corner, outside CI, three corners and the crossings on 5 cores |
 
-The whole `.ci/run` took 24.3 minutes on 8 cores (`signoff run` with six jobs) in a clean clone
-of commit 0e10107: 22.7 minutes for the rows of `signoff/devwakereceiver.toml`, 76 s for its
-three planted faults and 10 s of checks on the drawn core's own configuration. The figures in
-this README and the datasheet come from that run.
+The whole `.ci/run` took 36.5 minutes on 8 cores (`signoff run` with six jobs) in a clean clone
+of commit aa3ea74, with 35.0 minutes for the rows of `signoff/devwakereceiver.toml` and 69 s for
+its three planted faults. That is over the 30 minutes that CI aims at, and it is listed in
+`signoff/pending`. The figures in this README and the datasheet come from that run; the run times
+in the table above are from the earlier CI run of commit 0e10107 unless a row says otherwise.
 
 ## Documents
 

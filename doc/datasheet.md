@@ -63,10 +63,12 @@ the bit centres from `valid` on.
 
 These figures are the rows of `signoff run signoff/devwakereceiver.toml` from its value table
 (`devwakereceiver.csv`). Benches that contain the amplifier core simulate its capacitance-extracted
-layout beside the other blocks' schematics (extracted core). The model rows compare the Python
-model with single-bit chain runs on transistors. For rows with mismatch samples the two ends
-of mean plus and minus three sigma are given. A condition in parentheses is a run at that
-corner with its supply or temperature moved.
+layout beside the other blocks' schematics (extracted core), with an estimate of the junction of
+each of its drawn n-wells to `vss`, which neither the transistor models nor the extraction give
+(the kit's deep n-well diode `ddnwpsub` at the well's drawn area and perimeter). The model rows
+compare the Python model with single-bit chain runs on transistors. For rows with mismatch
+samples the two ends of mean plus and minus three sigma are given. A condition in parentheses is
+a run at that corner with its supply or temperature moved.
 
 Rows of the specification:
 
@@ -75,15 +77,15 @@ Rows of the specification:
 | wakes from power-down without carrier, then decodes 101 at -40 dBm (typical) | at most 0 |  | 0 |  |  | `chain` | extracted core |
 | wakes from power-down without carrier, then decodes 101 at -40 dBm | at most 0 |  | 0 | 0 | 0 | `chain` | extracted core |
 | enable to first valid bit | at most 20 | us | 15 | 15 | 15 | `chain` | extracted core |
-| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.0858 / 0.0859 | -0.0744 / 0.0713 | -0.095 / 0.099 | `offset` | extracted core |
-| offset before auto-zero, input-referred, printed only | printed only | mV | -8.2 / 7.66 | -8.27 / 7.69 | -8.14 / 7.63 | `offset` | extracted core |
-| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | 0.337 to 0.374 | `drift` | extracted core |
-| supply current while receiving | at most 26 | uA | 12.97 |  |  | `current` | extracted core |
-| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 55.66 | `standby` | extracted core |
-| first floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 130 | 126.7 | 133.4 | `stability` | schematic stages |
-| second floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 116.3 | 114.6 | 118.3 | `stability` | schematic stages |
-| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.256 | 0.5263 |  | `model` | model |
-| model input power for a 1e-3 bit error rate at slow and 85 C, mean offset, code nearest half the signal (kT/C and .noise estimates) | at most -46 (stretch) | dBm |  | -49.98 (temp=85) |  | `model` | model |
+| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.1 / 0.0996 | -0.0895 / 0.086 | -0.11 / 0.113 | `offset` | extracted core |
+| offset before auto-zero, input-referred, printed only | printed only | mV | -9.77 / 9.87 | -9.83 / 9.88 | -9.7 / 9.83 | `offset` | extracted core |
+| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | -0.171 to -0.16 | `drift` | extracted core |
+| supply current while receiving | at most 26 | uA | 12.98 |  |  | `current` | extracted core |
+| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 55.37 | `standby` | extracted core |
+| first floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 130.4 | 127.6 | 133.6 | `stability` | schematic stages |
+| second floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 116.4 | 114.8 | 118.3 | `stability` | schematic stages |
+| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.2564 | 0.5049 |  | `model` | model |
+| model input power for a 1e-3 bit error rate at slow and 85 C, mean offset, code nearest half the signal (kT/C and .noise estimates) | at most -46 (stretch) | dBm |  | -50.04 (temp=85) |  | `model` | model |
 | failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | violations left after detailed routing | at most 0 |  | 0 |  |  | `flow` | routed layout |
@@ -96,7 +98,7 @@ Rows of the project, each block's own figures:
 
 | Row | Limit | Unit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| detector level of the chain at its first '1' (1.6 to 2 us into the bit) over that of the detector into the amplifier in hold (detector_loaded deck) run beside it at the same corner, which shows that the chain's step reads the carrier | 0.97 to 1.03 |  | 1.002 | 1.002 | 0.9918 | `chain` | extracted core |
+| detector level of the chain at its first '1' (1.6 to 2 us into the bit) over that of the detector into the amplifier in hold (detector_loaded deck) run beside it at the same corner, which shows that the chain's step reads the carrier | 0.97 to 1.03 |  | 0.9979 | 0.9984 | 0.987 | `chain` | extracted core |
 | en rising to vdd_seq at 90% of the supply, before the first rising clock edge 1 us after en | at most 1000 | ns | 12.71 | 15.3 | 10.71 | `seqsupply` | schematic |
 | en rising to the release of en_seq, before the first rising clock edge 1 us after en | at most 1000 | ns | 43.48 | 59.01 | 33.3 | `seqsupply` | schematic |
 | en_seq released after vdd_seq reaches 90% of the supply, so every flop leaves reset on a full rail | at least 0 | ns | 30.77 | 43.71 | 22.59 | `seqsupply` | schematic |
@@ -105,36 +107,37 @@ Rows of the project, each block's own figures:
 | vdd_seq 10 us after en falls, discharged to within 50 mV of vss | within 50 | mV | 0.02537 | 0.02066 | 0.1404 | `seqsupply` | schematic |
 | both sequencer views awake just before en falls, so the power-down average starts from the awake state | at least 1 |  | 1 | 1 | 1 | `standby` | extracted core |
 | highest sequencer output into the always-on blocks 1 us after en falls, which shows the flops cleared before the rail went; the falling rail pulls cleared outputs slightly below 0 V | -300 to 10 | mV | -26.39 | -35.73 | 2.258 | `standby` | extracted core |
-| detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.609 | 9.559 | 6.368 | `detector` | extracted core |
-| detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.434 | 6.828 | 4.524 | `detector` | extracted core |
-| detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.729 | 7.167 | 4.845 | `detector` | extracted core |
+| detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.585 | 9.534 | 6.349 | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.419 | 6.808 | 4.511 | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.712 | 7.144 | 4.83 | `detector` | extracted core |
 | largest change of det_p, det_n or their difference from 7.5 us after bias_en to rst1 at 8 us, each node against its own value at rst1, from power-down into the amplifier in reset | at most 10 | uV | 0 | 0 | 0 | `detector` | extracted core |
-| input-referred noise sigma at a decision, estimated from .noise and kT/C (band, stage-1 output frozen at rst2, stage-2 kT/C); five sigma is the 0.4 mV noise share | at most 80 | uV | 68.28 | 58.46 | 78.48 | `noise` | extracted core (estimate) |
-| the detector's rppd gate resistors' share of the band noise, which shows that the kit's resistor makes noise in .noise | at least 10 | uV | 20 | 18.79 | 20.9 | `noise` | extracted core (estimate) |
-| band noise at a decision, input-referred (estimate from .noise), printed for the model | printed only | uV | 48.49 | 41.48 | 55.81 | `noise` | extracted core (estimate) |
-| stage-1 output noise frozen at rst2, input-referred (estimate from .noise), printed for the model | printed only | uV | 47.16 | 40.51 | 54.02 | `noise` | extracted core (estimate) |
-| stage-2 reset kT/C, input-referred (estimate), printed for the model | printed only | uV | 9.299 | 7.475 | 11.26 | `noise` | extracted core (estimate) |
-| noise sigma estimate as noise_sigma, at ff, 1.08 V and 85 C | at most 80 | uV |  |  | 78.73 (vdd=1.08) | `noise` | extracted core (estimate) |
-| differential gain of both stages at 125 kHz, in hold, at ff, 1.08 V and 85 C | 80 to 120 |  |  |  | 87.2 (vdd=1.08) | `amplifier` | extracted core |
-| -3 dB bandwidth of both stages, in hold, at ss, 1.08 V and 85 C | 400 to 800 | kHz |  | 453.6 (temp=85) |  | `amplifier` | extracted core |
+| input-referred noise sigma at a decision, estimated from .noise and kT/C (band, stage-1 output frozen at rst2, stage-2 kT/C); five sigma is the 0.4 mV noise share | at most 80 | uV | 67.12 | 57.85 | 76.36 | `noise` | extracted core (estimate) |
+| the detector's rppd gate resistors' share of the band noise, which shows that the kit's resistor makes noise in .noise | at least 10 | uV | 19.76 | 18.61 | 20.64 | `noise` | extracted core (estimate) |
+| band noise at a decision, input-referred (estimate from .noise), printed for the model | printed only | uV | 47.78 | 41.13 | 54.44 | `noise` | extracted core (estimate) |
+| stage-1 output noise frozen at rst2, input-referred (estimate from .noise), printed for the model | printed only | uV | 46.38 | 40.11 | 52.56 | `noise` | extracted core (estimate) |
+| stage-2 reset kT/C, input-referred (estimate), printed for the model | printed only | uV | 8.47 | 6.82 | 10.25 | `noise` | extracted core (estimate) |
+| noise sigma estimate as noise_sigma, at ff, 1.08 V and 85 C | at most 80 | uV |  |  | 76.62 (vdd=1.08) | `noise` | extracted core (estimate) |
+| differential gain of both stages at 125 kHz, in hold, at ff, 1.08 V and 85 C | 80 to 120 |  |  |  | 89.5 (vdd=1.08) | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages, in hold, at ss, 1.08 V and 85 C | 400 to 800 | kHz |  | 439.6 (temp=85) |  | `amplifier` | extracted core |
 | dout at +1.8 mV input with code 8 (1 expected), at ss, 1.08 V and 85 C | at least 1 |  |  | 1 (temp=85) |  | `threshold` | extracted core |
-| bias det current | 0.98 to 1.02 | uA | 1.001 |  |  | `bias` | schematic |
-| bias trim current | 0.98 to 1.02 | uA | 1.008 |  |  | `bias` | schematic |
-| bias amp current | 0.98 to 1.02 | uA | 1.005 |  |  | `bias` | schematic |
-| differential gain of both stages at 125 kHz, in hold | 80 to 120 |  | 95.34 | 103.2 | 87.23 | `amplifier` | extracted core |
-| -3 dB bandwidth of both stages, in hold | 400 to 800 | kHz | 547.6 | 549.6 | 566.3 | `amplifier` | extracted core |
-| input-referred trip point at code 8, no mismatch | 1.4 to 1.8 | mV | 1.618 | 1.711 | 1.509 | `threshold` | extracted core |
+| bias det current | 0.98 to 1.02 | uA | 1.001 |  |  | `bias` | extracted core |
+| bias trim current | 0.98 to 1.02 | uA | 1.008 |  |  | `bias` | extracted core |
+| bias amp current | 0.98 to 1.02 | uA | 1.005 |  |  | `bias` | extracted core |
+| differential gain of both stages at 125 kHz, in hold | 80 to 120 |  | 97.8 | 105.6 | 89.54 | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages, in hold | 400 to 800 | kHz | 532.6 | 537.7 | 549.4 | `amplifier` | extracted core |
+| input-referred trip point at code 8, no mismatch | 1.4 to 1.8 | mV | 1.618 | 1.705 | 1.509 | `threshold` | extracted core |
 | dout at +1.4 mV input with code 8 (0 expected) | at most 0 |  | 0 | 0 | 0 | `threshold` | extracted core |
 | dout at +1.8 mV input with code 8 (1 expected) | at least 1 |  | 1 | 1 | 1 | `threshold` | extracted core |
 | largest change of fg1p, fg1n or their difference over the last 0.4 us of reset, each gate against its own value at the end | at most 20 | uV | 0 | 0 | 0 | `threshold` | extracted core |
-| largest change of fg2p, fg2n or their difference over the last 0.4 us of its reset, each gate against its own value at the end; 20 uV input-referred at a stage-1 gain near 10 | at most 200 | uV | 112.9 | 65.2 | 178.2 | `threshold` | extracted core |
-| input-referred drift over the window at code 8, with the estimated gate-current imbalance (a bench PMOS of a tenth of the stage-1 PMOS's gate area) on the replica side's first gate | within 0.4 | mV |  |  | -0.113 to -0.07 | `drift_replica` | extracted core |
-| stage-2 output common mode at the end of the window, code 8, estimated imbalance on fg1p, inside the common-mode range that the comparator bench tests | 0.12 to 0.45 | V |  |  | 0.33 (vdd=1.08) | `drift` | extracted core |
-| larger of the two first floating gates' gate current at the stored switching point, read as the DC current of the bench's hold path (kit tunnelling model); 5 pA of drift share at a 10% imbalance | at most 50 | pA |  |  | 18.29 | `amplifier` | extracted core |
-| stage 1's T-switch clamp level minus the stored voltage of fg1p, at the reset operating point | within 20 | mV | 10.06 | 16.49 | 3.607 | `amplifier` | extracted core |
+| largest change of fg2p, fg2n or their difference over the last 0.4 us of its reset, each gate against its own value at the end; 20 uV input-referred at a stage-1 gain near 10 | at most 200 | uV | 72.5 | 41.3 | 116 | `threshold` | extracted core |
+| input-referred drift over the window at code 8, with the estimated gate-current imbalance (a bench PMOS of a tenth of the stage-1 PMOS's gate area) on the replica side's first gate | within 0.4 | mV |  |  | 0.107 to 0.132 | `drift_replica` | extracted core |
+| stage-2 output common mode at the end of the window, code 8, estimated imbalance on fg1p, inside the common-mode range that the comparator bench tests | 0.12 to 0.45 | V |  |  | 0.2829 (vdd=1.08) | `drift` | extracted core |
+| larger of the two first floating gates' gate current at the stored switching point, read as the DC current of the bench's hold path (kit tunnelling model); the drift benches state an imbalance of about a fifth of the stage PMOS's part of it | at most 50 | pA |  |  | 6.321 | `amplifier` | extracted core |
+| stage 1's T-switch clamp level minus the stored voltage of fg1p, at the reset operating point | within 20 | mV | 10.06 | 16.5 | 3.607 | `amplifier` | extracted core |
 | stage 2's T-switch clamp level minus the stored voltage of fg2p, at the reset operating point | within 20 | mV | 0.01249 | 0.02717 | -0.04157 | `amplifier` | extracted core |
-| detector level at -40 dBm, match tuned, driving the amplifier in hold (detector_loaded deck, run inside chain), the level that the model takes | at least 3 | mV | 7.831 | 9.792 | 6.584 | `chain` | extracted core |
-| detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 0.996 | 0.9963 |  | `model` | model |
+| lowest of the core's top nodes st1, st2, str1 and str2 at the reset operating point; the benches join the well junction estimate to them by name, and a name missing from the netlist would leave it on a new node at 0 V | at least 0.2 | V | 0.6627 | 0.8146 | 0.5049 | `amplifier` | extracted core |
+| detector level at -40 dBm, match tuned, driving the amplifier in hold (detector_loaded deck, run inside chain), the level that the model takes | at least 3 | mV | 7.809 | 9.769 | 6.567 | `chain` | extracted core |
+| detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 0.9974 | 0.9974 |  | `model` | model |
 | comparator decision time with 1 mV input at 0.12 V and 0.45 V common mode | at most 200 | ns | 5.871 | 8.736 | 4.818 | `comparator` | schematic |
 | wrong or missing comparator decisions over the bench's steps | at most 0 |  | 0 | 0 | 0 | `comparator` | schematic |
 | comparator input offset at 0.12 V common mode, mean and three sigma (sigma at most 5 mV) | within 15 | mV | -5.05 / 6.24 |  |  | `comparator_offset` | schematic |
@@ -145,8 +148,8 @@ errors and an LVS match:
 
 | Row | Limit | Unit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of both stages in hold, on the extracted core | 400 to 800 | kHz | 562.6 | 563.9 | 583.4 | `amplifier` | extracted core |
-| differential gain of both stages at 125 kHz in hold, on the extracted core | 80 to 120 |  | 95.42 | 103.3 | 87.37 | `amplifier` | extracted core |
+| -3 dB bandwidth of both stages in hold, on the extracted core | 400 to 800 | kHz | 547 | 551.7 | 565.6 | `amplifier` | extracted core |
+| differential gain of both stages at 125 kHz in hold, on the extracted core | 80 to 120 |  | 97.89 | 105.7 | 89.69 | `amplifier` | extracted core |
 
 ![Drawn amplifier core](wur_fgamp_layout.png)
 
@@ -164,16 +167,16 @@ chain runs on transistors, and its rows are in the results above.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| Detector level at -40 dBm (mV) | 7.83 | 9.79 | 6.58 |
-| Threshold step (mV) | 0.2023 | 0.2141 | 0.1883 |
-| Mean residual offset (mV) | +0.000 | -0.002 | +0.002 |
-| Offset sigma (mV) | 0.029 | 0.024 | 0.032 |
-| Drift bound (mV) | 0.374 | 0.374 | 0.374 |
-| Noise sigma, estimate (uV) | 68.3 | 58.5 | 78.5 |
-| Settled share at the bit centre | 0.99897 | 0.99900 | 0.99919 |
-| Trip power at code 8 (dBm) | -46.84 | -47.57 | -46.39 |
+| Detector level at -40 dBm (mV) | 7.81 | 9.77 | 6.57 |
+| Threshold step (mV) | 0.2023 | 0.2134 | 0.1884 |
+| Mean residual offset (mV) | -0.000 | -0.002 | +0.002 |
+| Offset sigma (mV) | 0.033 | 0.029 | 0.037 |
+| Drift bound (mV) | 0.171 | 0.171 | 0.171 |
+| Noise sigma, estimate (uV) | 67.1 | 57.9 | 76.4 |
+| Settled share at the bit centre | 0.99876 | 0.99884 | 0.99900 |
+| Trip power at code 8 (dBm) | -46.83 | -47.58 | -46.38 |
 | Bit error rate at -40 dBm, code 8 | below 1e-15 | below 1e-15 | below 1e-15 |
-| Sensitivity at 1e-3, code nearest half the signal (dBm) | -48.21 | -49.17 | -46.86 |
+| Sensitivity at 1e-3, code nearest half the signal (dBm) | -50.05 | -51.07 | -48.36 |
 
 ![Detector level against input power](plots/detector_level.png)
 
