@@ -96,7 +96,7 @@ layout: $(CORE_GDS) $(CORE_WELLS)
 $(CORE_GDS) $(CORE_WELLS) &: layout/wur_fgamp.py layout/wells.py
 	@test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make $@: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
-	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/wur_fgamp.py $@
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/wur_fgamp.py $(CORE_GDS)
 
 extract: $(CORE_GDS)
 	$(need_corner)
