@@ -76,8 +76,9 @@ test:
 	$(call need_tool,python3)
 	python3 -m pytest -q tests
 
-# The model bench runs two ngspice processes of its own, so signoff leaves two cores free.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n > 3 ? n - 2 : 1)))
+# Signoff takes every core. The chain and model commands run two ngspice processes each, so for
+# their first minutes a run or two more than the cores share them.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check: rtl synth layout test
 	$(call need_tool,signoff)

@@ -1,4 +1,4 @@
-wur detector level at -40 dBm into the amplifier in hold, tuned and detuned, and settling after bias_en
+wur detector level at -40 dBm into the amplifier in hold, tuned or detuned, and settling after bias_en
 
 .include $ROOT/benches/lmatch.inc
 
@@ -9,14 +9,13 @@ vdig vdg 0 {vdd}
 * bias_en rises at t_en and the resets open 8 us and 9 us later, as the sequencer orders them
 .param t_en=1u t_rst1=9u t_rst2=10u t_rf=11u t_end=11.8u
 .param c_node=0.24p      ; pad and ESD 0.2 pF plus the detector's 40 fF
+.param detune=1          ; node capacitance over the tuned value; rows set 1.1 and 0.9
 
 * REFERENCE
-* 1 uA into a PMOS mirror on vdd, one output for each copy
+* 1 uA into a PMOS mirror on vdd
 iref0 irp 0 1u
 xmr0 irp irp vdd vdd sg13_lv_pmos w=2u l=10u
-xmr1 iref_t irp vdd vdd sg13_lv_pmos w=2u l=10u
-xmr2 iref_h irp vdd vdd sg13_lv_pmos w=2u l=10u
-xmr3 iref_l irp vdd vdd sg13_lv_pmos w=2u l=10u
+xmr1 iref_fe irp vdd vdd sg13_lv_pmos w=2u l=10u
 
 * ENABLE AND RESETS
 * kit inverters give every control pin a real edge; the resets are active low
@@ -61,83 +60,59 @@ cwit ib_trim 0 10f
 cwia ib_amp 0 10f
 .ends front_end
 
-* TUNED, 10% HIGH AND 10% LOW NODE CAPACITANCE
-xt emf vdd vdx_t iref_t bias_en rst1_n rst2_n ibd_t ibdx_t p_t n_t front_end cpad={c_node-40f}
-vmd_t ibd_t ibdx_t 0
-vmv_t vdd vdx_t 0
-xh emf vdd vdd iref_h bias_en rst1_n rst2_n ibd_h ibd_h p_h n_h front_end cpad={c_node*1.1-40f}
-xl emf vdd vdd iref_l bias_en rst1_n rst2_n ibd_l ibd_l p_l n_l front_end cpad={c_node*0.9-40f}
+* THE FRONT END AT ITS NODE CAPACITANCE
+* one a run, so the tuned and detuned cases run side by side
+xfe emf vdd vdx iref_fe bias_en rst1_n rst2_n ibd ibdx dp dn front_end cpad={c_node*detune-40f}
+vmd ibd ibdx 0
+vmv vdd vdx 0
 
 * WELL JUNCTIONS
 * an estimate from the drawn wells (ddnwpsub at zero bias), which neither PSP nor the extraction gives
 .include $ROOT/build/layout/wur_fgamp_wells.inc
-xwells_t xt.xamp.st1 xt.xamp.st2 xt.xamp.str1 xt.xamp.str2 vdd 0 wur_fgamp_wells
-xwells_h xh.xamp.st1 xh.xamp.st2 xh.xamp.str1 xh.xamp.str2 vdd 0 wur_fgamp_wells
-xwells_l xl.xamp.st1 xl.xamp.st2 xl.xamp.str1 xl.xamp.str2 vdd 0 wur_fgamp_wells
+xwells xfe.xamp.st1 xfe.xamp.st2 xfe.xamp.str1 xfe.xamp.str2 vdd 0 wur_fgamp_wells
 
 * trap, because gear damps the match's ringing and read the level 3% low even at twice the tick rate
 .option method=trap reltol=1e-4
-.tran 1n {t_end}
+.tran 20n {t_end}     ; the tick sets the step under the carrier; 1 ns read the same levels at fast
 
 .control
-save p_t n_t p_h n_h p_l n_l xt.xd.gs ibdx_t i(vmd_t) i(vmv_t)
+save dp dn xfe.xd.gs ibdx i(vmd) i(vmv)
 run
 
 * LEVELS
 * 0.4 to 0.8 us into the carrier, less the 0.5 us before it; a failed measure prints nothing
-let d_t = v(p_t) - v(n_t)
-let d_h = v(p_h) - v(n_h)
-let d_l = v(p_l) - v(n_l)
-let off_t = 1e3
-let off_h = 1e3
-let off_l = 1e3
-let on_t = 1e3
-let on_h = 1e3
-let on_l = 1e3
-meas tran off_t avg d_t from=10.5u to=11u
-meas tran off_h avg d_h from=10.5u to=11u
-meas tran off_l avg d_l from=10.5u to=11u
-meas tran on_t avg d_t from=11.4u to=11.8u
-meas tran on_h avg d_h from=11.4u to=11.8u
-meas tran on_l avg d_l from=11.4u to=11.8u
-let levels = vector(6)
-let levels[0] = off_t
-let levels[1] = off_h
-let levels[2] = off_l
-let levels[3] = on_t
-let levels[4] = on_h
-let levels[5] = on_l
+let det_diff = v(dp) - v(dn)
+let lev_off = 1e3
+let lev_on = 1e3
+meas tran lev_off avg det_diff from=10.5u to=11u
+meas tran lev_on avg det_diff from=11.4u to=11.8u
 let t_last = time[length(time) - 1]
-if (vecmax(abs(levels)) lt 1) and (t_last gt 11.79u)
-  let level_mv = (on_t - off_t)*1e3
-  let level_hi_mv = (on_h - off_h)*1e3
-  let level_lo_mv = (on_l - off_l)*1e3
+if (abs(lev_off) lt 1) and (abs(lev_on) lt 1) and (t_last gt 11.79u)
+  let level_mv = (lev_on - lev_off)*1e3
   echo "level_mv = $&level_mv"
-  echo "level_hi_mv = $&level_hi_mv"
-  echo "level_lo_mv = $&level_lo_mv"
 end
 
 * WAKE-UP
 * gate and outputs from 2 us after bias_en to rst1
-meas tran d_wake find d_t at=3u
-meas tran d_rst1 find d_t at=9u
-meas tran g_wake find v(xt.xd.gs) at=3u
-meas tran g_rst1 find v(xt.xd.gs) at=9u
+meas tran d_wake find det_diff at=3u
+meas tran d_rst1 find det_diff at=9u
+meas tran g_wake find v(xfe.xd.gs) at=3u
+meas tran g_rst1 find v(xfe.xd.gs) at=9u
 let wake_uv = abs(d_rst1 - d_wake)*1e6
 let gate_wake_mv = abs(g_rst1 - g_wake)*1e3
 echo "wake_uv = $&wake_uv"
 echo "gate_wake_mv = $&gate_wake_mv"
 
 * CURRENT
-let i_det = i(vmd_t) + i(vmv_t)
+let i_det = i(vmd) + i(vmv)
 meas tran i_avg avg i_det from=10.5u to=11u
 let idet_ua = i_avg*1e6
 echo "idet_ua = $&idet_ua"
 
 * GATE SETTLING
 * each output 7.5 us after bias_en against its own value at rst1, 8 us after
-set settle_p = p_t
-set settle_n = n_t
+set settle_p = dp
+set settle_n = dn
 set settle_name = settle_uv
 let settle_from = 8.5u
 let settle_to = 9u

@@ -21,6 +21,8 @@ save vdd dout valid xana.xamp.fg1p xana.xamp.fg1n xana.xamp.fg2p xana.xamp.fg2n
 + xana.xamp.out1p xana.xamp.out1n xana.amp_p xana.amp_n
 let search_first = 17u
 let search_stop = 32u
+* largest step 10 ns: at 50 ns settle2_uv reads 1 to 3 uV higher
+let search_tmax = 10n
 let search_start = 1.6m
 * two decisions at +1.4 mV and two at +1.8 mV follow the search
 stop when time = 27.25u

@@ -4,7 +4,8 @@
 * that shrinks by 0.55 a decision. Radix 0.55 leaves each decision 0.22 steps of redundancy,
 * enough for the 8% of the previous step that the amplifier has not settled 0.75 us after a move.
 * trip is input-referred and vtrip drives the bench plate on fg1p, input_scale plate volts to
-* the input volt.
+* the input volt. The deck sets search_first, search_stop, search_start and search_tmax, the
+* transient's largest step.
 let search_decisions = 10
 let search_step = 0.8m
 let search_radix = 0.55
@@ -23,7 +24,7 @@ while k lt search_decisions
   stop when time = $&at
   let k = k + 1
 end
-tran 10n $&search_stop
+tran $&search_tmax $&search_stop
 
 * INJECTION RATIO
 * Cin over the bench plate, both as the kit's models give them at this corner. Instance values

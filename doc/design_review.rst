@@ -371,7 +371,9 @@ again, with drift runs at fast in a copy on the schematic and the extracted core
        log's void reasons with the model bench; ``detector_level_loaded`` reads the chain
        bench's own run of the deck, and the stand-alone bench moved outside CI. The chain
        decks run at ``xtrtol=12``, the loosest step whose worst ratio (0.986 at fast) stays
-       1% inside the band (Design notes, Chain step).
+       1% inside the band (Design notes, Chain step). Signoff runs one job a core, the
+       offset deck's largest step between decisions is 50 ns, and each detector copy is a
+       run of its own (Design notes, CI over its 30 minutes).
      - ``chain_detector_level`` and ``detector_level_loaded`` at every corner; the CI time
        in the README (Bench run times).
    * - F4

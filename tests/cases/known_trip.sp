@@ -40,6 +40,7 @@ adac [flop_q] [dout] level
 save vdd dout
 let search_first = 3u
 let search_stop = 13u
+let search_tmax = 10n
 let search_start = 0
 .endc
 .include $ROOT/benches/trip_search.inc
