@@ -122,28 +122,28 @@ Wall time of one run on this machine, one ngspice thread a run, taken from the r
 
 | Bench | One run | Note |
 |---|---|---|
-| `model` | 5.6 to 6.0 min | typ and slow, its block benches and two single-bit chain runs on two processes; 98 s at slow and 85 C, which runs no chain |
-| `chain` | 9 min | at fast in the CI run of commit aa3ea74; one run a corner, the chain deck at `xtrtol` 12 and `detector_loaded` side by side |
-| `current` | 4.0 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
-| `detector_loaded` | 80 to 101 s | the detector driving the amplifier in hold, run inside `chain` and `model`; a bench of its own only for `make predict` |
-| `standby` | 84 to 94 s | one run a corner |
-| `seqsupply` | 40 to 50 s | one run a corner |
-| `flow` | 80 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |
-| `detector` | 6.0 to 9.5 min | three copies of the match, each driving the amplifier in hold |
-| `drift`, `drift_replica` | 37 to 42 s a sample | 10 samples at fast |
-| `comparator_offset` | 23 to 37 s a sample | 30 samples at typ |
-| `offset` | 17 to 23 s a sample | 30 samples a corner |
-| `threshold` | 20 to 21 s | |
-| `comparator` | 21 to 32 s | |
+| `model` | 7.0 to 7.2 min | typ and slow, its block benches and two single-bit chain runs on two processes; 143 s at slow and 85 C, which runs no chain |
+| `chain` | 8.6 to 8.8 min | one run a corner, the chain deck at `xtrtol` 12 and `detector_loaded` side by side |
+| `current` | 5.2 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
+| `detector_loaded` | 94 to 144 s | the detector driving the amplifier in hold, run inside `chain` and `model`; a bench of its own only for `make predict` |
+| `standby` | 113 to 144 s | one run a corner |
+| `seqsupply` | 63 to 85 s | one run a corner |
+| `flow` | 85 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |
+| `detector` | 105 to 130 s | one run for each match (tuned, 10% high, 10% low) at each corner, driving the amplifier in hold |
+| `drift`, `drift_replica` | 42 to 72 s a sample | 10 samples at fast |
+| `comparator_offset` | 21 to 22 s a sample | 30 samples at typ |
+| `offset` | 29 to 53 s a sample | 30 samples a corner |
+| `threshold` | 23 to 29 s | |
+| `comparator` | 18 to 19 s | |
 | `noise`, `bias`, `amplifier`, `stability`, `sequencer` | 2 s or less | |
 | `sequencer_wake` | about 15 min | `make sequencer-wake`, outside CI; steps held to 0.25 ns; stops at slow |
 | `chain_long` | 31 to 32 min | `make chain-long` at each corner, outside CI, three corners and the crossings on 5 cores |
 
-The whole `.ci/run` took 36.5 minutes on 8 cores (`signoff run` with six jobs) in a clean clone
-of commit aa3ea74, with 35.0 minutes for the rows of `signoff/devwakereceiver.toml` and 69 s for
-its three planted faults. That is over the 30 minutes that CI aims at, and it is listed in
-`signoff/pending`. The figures in this README and the datasheet come from that run; the run times
-in the table above are from the earlier CI run of commit 0e10107 unless a row says otherwise.
+The whole `.ci/run` took 21.4 minutes on 8 cores (`signoff run` with one job a core) in a clean
+clone of commit 41892d2, with 20.1 minutes for the rows of `signoff/devwakereceiver.toml` and 61 s
+for its three planted faults. The figures in this README and the datasheet and the run times in
+the table above come from that run, unless a row says otherwise. Run times are wall times with
+every core busy, so a run alone is faster.
 
 ## Documents
 

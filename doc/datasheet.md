@@ -107,10 +107,10 @@ Rows of the project, each block's own figures:
 | vdd_seq 10 us after en falls, discharged to within 50 mV of vss | within 50 | mV | 0.02537 | 0.02066 | 0.1404 | `seqsupply` | schematic |
 | both sequencer views awake just before en falls, so the power-down average starts from the awake state | at least 1 |  | 1 | 1 | 1 | `standby` | extracted core |
 | highest sequencer output into the always-on blocks 1 us after en falls, which shows the flops cleared before the rail went; the falling rail pulls cleared outputs slightly below 0 V | -300 to 10 | mV | -26.39 | -35.73 | 2.258 | `standby` | extracted core |
-| detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.585 | 9.534 | 6.349 | `detector` | extracted core |
-| detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.419 | 6.808 | 4.511 | `detector` | extracted core |
-| detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.712 | 7.144 | 4.83 | `detector` | extracted core |
-| largest change of det_p, det_n or their difference from 7.5 us after bias_en to rst1 at 8 us, each node against its own value at rst1, from power-down into the amplifier in reset | at most 10 | uV | 0 | 0 | 0 | `detector` | extracted core |
+| detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.545 | 9.485 | 6.314 | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.371 (detune=1.1) | 6.746 (detune=1.1) | 4.468 (detune=1.1) | `detector` | extracted core |
+| detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.727 (detune=0.9) | 7.165 (detune=0.9) | 4.84 (detune=0.9) | `detector` | extracted core |
+| largest change of det_p, det_n or their difference from 7.5 us after bias_en to rst1 at 8 us, each node against its own value at rst1, from power-down into the amplifier in reset | at most 10 | uV | 0.1 | 0 | 0 | `detector` | extracted core |
 | input-referred noise sigma at a decision, estimated from .noise and kT/C (band, stage-1 output frozen at rst2, stage-2 kT/C); five sigma is the 0.4 mV noise share | at most 80 | uV | 67.12 | 57.85 | 76.36 | `noise` | extracted core (estimate) |
 | the detector's rppd gate resistors' share of the band noise, which shows that the kit's resistor makes noise in .noise | at least 10 | uV | 19.76 | 18.61 | 20.64 | `noise` | extracted core (estimate) |
 | band noise at a decision, input-referred (estimate from .noise), printed for the model | printed only | uV | 47.78 | 41.13 | 54.44 | `noise` | extracted core (estimate) |
