@@ -73,7 +73,7 @@ xwells xfe.xamp.st1 xfe.xamp.st2 xfe.xamp.str1 xfe.xamp.str2 vdd 0 wur_fgamp_wel
 
 * trap, because gear damps the match's ringing and read the level 3% low even at twice the tick rate
 .option method=trap reltol=1e-4
-.tran 20n {t_end}     ; the tick sets the step under the carrier; 1 ns read the same levels at fast
+.tran 20n {t_end}     ; the tick sets the step under the carrier; 1 ns read the same levels (fast, three copies in one deck)
 
 .control
 save dp dn xfe.xd.gs ibdx i(vmd) i(vmv)

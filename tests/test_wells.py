@@ -112,8 +112,10 @@ def test_estimate_equals_the_kit_diode_at_zero_bias(tmp_path):
 def test_estimate_bounds_the_kit_diode_under_reverse_bias(tmp_path, bias):
     estimate = wells.well_deck([("st1", 100.0, 50.0)]) + "xwells well 0 wur_fgamp_wells"
     kit = "xkit well 0 ddnwpsub ab=100p pb=50u"
+    # above the kit diode's capacitance under reverse bias, and within a factor of 2 of it
+    # (1.15 at 0.3 V and 1.33 at 0.8 V)
     reverse = well_capacitance(tmp_path, "kit", kit, bias)
-    assert well_capacitance(tmp_path, "estimate", estimate, bias) > reverse > 0.5 * reverse
+    assert reverse < well_capacitance(tmp_path, "estimate", estimate, bias) < 2 * reverse
 
 
 # BENCHES

@@ -148,10 +148,10 @@ Every run decoded 0101 with no bit errors and woke in 15.0 us. At 20 the level f
 
 **CI over its 30 minutes.** The clean-clone CI run of commit aa3ea74 took 36.5 minutes: 35.0 minutes of rows with six signoff jobs. Summed over its runs, `offset` took 63.5 minutes (90 samples), `model` 39, `chain` 32 (two processes a run), `detector` 30, `drift` and `drift_replica` 21 and `comparator_offset` 13.5, about 190 core-minutes on 8 cores. Three things kept the run long:
 - Six jobs left two cores idle for most of the run, to give the model's own second process room. `make check` now runs signoff with one job a core, and the chain and model commands' second processes share the cores for their first minutes.
-- Every transient that held a trip search took a largest step of 10 ns, also between decisions where nothing moves. At 50 ns four `offset` samples (typ, slow 7, fast 1 and 9) gave the same residual and raw offset to 1 nV, with 21% fewer accepted steps and 13% less time. `threshold` keeps 10 ns, because at 50 ns its settling figures read 1 to 3 uV higher.
-- `detector` ran its three copies of the match (tuned, 10% high, 10% low) in one deck, about 10 minutes at slow, and its runs were queued after the model's, so the slow run ended 4 minutes after every other run. Each copy is now a run of its own (`detune` 1, 1.1 and 0.9 in the rows' conditions), which took 1.9 minutes for all three at typ side by side, and the deck's largest step before the carrier is 20 ns, where the tick sets it under the carrier. The levels moved by at most 0.9% (typ: 7.545, 5.371 and 5.727 mV against 7.585, 5.419 and 5.712 mV), now that each copy sets its own steps.
+- Every transient that held a trip search took a largest step of 10 ns, also between decisions where nothing moves. At 50 ns four `offset` samples (typ 3, slow 7, fast 1 and 9, rerun from the run folders of the aa3ea74 CI run, extracted core) gave the same residual and raw offset to 1 nV, with 21% fewer accepted steps and 13% less time. `threshold` keeps 10 ns, because at 50 ns its settling figures read 1 to 3 uV higher.
+- `detector` ran its three copies of the match (tuned, 10% high, 10% low) in one deck, about 10 minutes at slow, and its runs were queued after the model's, so the slow run ended 4 minutes after every other run. Each copy is now a run of its own (`detune` 1, 1.1 and 0.9 in the rows' conditions), which took 1.9 minutes for all three at typ side by side (`signoff sim ... detector --corner typ`, extracted core), and the deck's largest step before the carrier is 20 ns, where the tick sets it under the carrier. The levels moved by at most 0.9% (typ: 7.545, 5.371 and 5.727 mV against 7.585, 5.419 and 5.712 mV), now that each copy sets its own steps.
 
-`comparator_offset` at a 5 ns largest step instead of 1 ns took a third of the time, but typ sample 10 stopped with 'timestep too small' at its first clock edge, and a 1 ns tick from 10 ns before the edge was slower than 1 ns throughout, so the bench keeps 1 ns. Its low-common-mode figure moves by up to 0.3 mV with the step (typ sample 1: -1.199, -1.111, -1.218 and -1.394 mV at 0.5, 1, 5 and 20 ns), against limits of 15 mV. With the first two changes and the detector in one deck, `make check` in the working tree took 25.6 minutes (rows 24.3 minutes, the slow `detector` run last).
+`comparator_offset` (schematic comparator) at a 5 ns largest step instead of 1 ns took a third of the time, but in a `make check` in the working tree typ sample 10 stopped with 'timestep too small' at its first clock edge, and a 1 ns tick from 10 ns before the edge was slower than 1 ns throughout, so the bench keeps 1 ns. Its low-common-mode figure moves by up to 0.3 mV with the step (typ sample 1: -1.199, -1.111, -1.218 and -1.394 mV at 0.5, 1, 5 and 20 ns), against limits of 15 mV. With the first two changes and the detector in one deck, `make check` in the working tree took 25.6 minutes (rows 24.3 minutes, the slow `detector` run last). The clean-clone CI run of commit 41892d2, with all three changes, took 21.4 minutes (rows 20.1 minutes).
 
 ## Model
 
