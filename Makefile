@@ -5,8 +5,8 @@ CORNERS := typ slow fast
 BUILD := build/rtl
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-SEQUENCER_RTL := rtl/wur_sequencer.sv
-COSIM_RTL := $(SEQUENCER_RTL) rtl/wur_sequencer_cosim.sv
+LOGIC_RTL := rtl/wur_sequencer.sv rtl/wur_correlator.sv rtl/wur_logic.sv
+COSIM_RTL := $(LOGIC_RTL) rtl/wur_logic_cosim.sv
 
 .PHONY: all chain chain-long sequencer-wake mismatch check test rtl synth layout extract predict datasheet clean
 
@@ -143,25 +143,25 @@ values:
 $(BUILD):
 	mkdir -p $@
 
-rtl: $(BUILD)/wur_sequencer.vvp
+rtl: $(BUILD)/wur_logic.vvp
 
-$(BUILD)/wur_sequencer.vvp: $(COSIM_RTL) | $(BUILD)
+$(BUILD)/wur_logic.vvp: $(COSIM_RTL) | $(BUILD)
 	$(need_lowercase_path)
 	$(call need_tool,iverilog)
-	iverilog -g2012 -Wall -s wur_sequencer_cosim -o $@ $(COSIM_RTL)
+	iverilog -g2012 -Wall -s wur_logic_cosim -o $@ $(COSIM_RTL)
 
 # KIT-CELL NETLIST
 # The Yosys script cannot read PDK_ROOT, so it reaches the kit through a link.
-synth: $(BUILD)/wur_sequencer_cells.sp
+synth: $(BUILD)/wur_logic_cells.sp
 
-$(BUILD)/wur_sequencer_cells.v: $(SEQUENCER_RTL) flow/synth_sequencer.ys | $(BUILD)
+$(BUILD)/wur_logic_cells.v: $(LOGIC_RTL) flow/synth_logic.ys | $(BUILD)
 	$(call need_tool,yosys)
 	$(need_kit)
 	ln -sfn $(STDCELL) $(BUILD)/stdcell
-	yosys -q -l $(BUILD)/synth_sequencer.log flow/synth_sequencer.ys
-	@grep -E "cells|sg13g2_" $(BUILD)/wur_sequencer_cells.stat
+	yosys -q -l $(BUILD)/synth_logic.log flow/synth_logic.ys
+	@grep -E "cells|sg13g2_" $(BUILD)/wur_logic_cells.stat
 
-$(BUILD)/wur_sequencer_cells.sp: $(BUILD)/wur_sequencer_cells.v flow/verilog_to_spice.py
+$(BUILD)/wur_logic_cells.sp: $(BUILD)/wur_logic_cells.v flow/verilog_to_spice.py
 	$(call need_tool,python3)
 	$(need_kit)
 	python3 flow/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@

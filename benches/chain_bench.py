@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -15,6 +17,8 @@ from spice_deck import STDCELL, RunError, check_image_path, flatten, run_ngspice
 
 PACKET = "0101"
 PACKET_START_US = 16.0   # designed valid, ten + 14 us
+ADDRESS = "1000000000000010"
+ADDRESS_START_US = 16.37
 
 # RUNS
 # The detector into the amplifier in hold (detector_loaded) runs beside the chain at the same
@@ -23,6 +27,9 @@ PACKET_START_US = 16.0   # designed valid, ten + 14 us
 RUNS = {
     "chain": ("benches/chain.sp", ["det_level_mv"]),
     "detector_loaded": ("benches/model_detector.sp", ["level_mv"]),
+}
+ADDRESS_RUNS = {
+    "chain_address": ("benches/chain_address.sp", ["det_level_mv"]),
 }
 
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
@@ -93,11 +100,11 @@ def run_deck(name, deck, figures, environment):
     return name, bench_figures.read_figures(folder / "run.log", figures), seconds
 
 
-def unset_parameters(environment):
+def unset_parameters(environment, runs=RUNS):
     """The header's parameters that no deck of the bench uses, which a run would silently ignore."""
     _, names = header_parameters(environment["SIGNOFF_HEADER"])
     used = set()
-    for deck, _ in RUNS.values():
+    for deck, _ in runs.values():
         used |= named_in(flatten(ROOT / deck, ROOT)[1:], names)
     return sorted(names - used)
 
@@ -110,15 +117,39 @@ def level_ratio(chain_mv, loaded_mv):
     return chain_mv / loaded_mv
 
 
+# ADDRESS
+def address_figures(trace_path):
+    """Decodes the address run and prints its bit errors, wake-up and the rises of match."""
+    status = decode.main(["decode.py", str(trace_path), ADDRESS, str(ADDRESS_START_US)])
+    try:
+        trace = decode.read_trace(trace_path, ("en", "clk", "valid", "dout", "match"))
+        _, t_valid, _ = decode.decisions(trace)
+        if t_valid is None:
+            raise decode.DecodeError("valid never rises")
+        rises = decode.rising_edges(trace["time"], trace["match"], float(np.max(trace["en"])) / 2)
+    except decode.DecodeError as error:
+        print(f"chain_bench.py: {error}", file=sys.stderr)
+        return 1
+    print(f"match_rises = {rises.size}")
+    if rises.size:
+        print(f"match_after_valid_us = {(rises[0] - t_valid) * 1e6:.3f}")
+    return status
+
+
 # MAIN
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["address"]):
+        print("usage: chain_bench.py [address]", file=sys.stderr)
+        return 2
+    address = argv[1:] == ["address"]
+    runs = ADDRESS_RUNS if address else RUNS
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         if not os.environ.get(key):
             print(f"chain_bench.py: {key} is not set; run it as signoff's chain bench", file=sys.stderr)
             return 2
     environment = dict(os.environ)
     try:
-        unused = unset_parameters(environment)
+        unused = unset_parameters(environment, runs)
     except (RunError, OSError) as error:
         print(f"chain_bench.py: {error}", file=sys.stderr)
         return 1
@@ -128,8 +159,8 @@ def main():
         return 1
 
     figures, failed = {}, []
-    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-        jobs = [pool.submit(run_deck, name, deck, names, environment) for name, (deck, names) in RUNS.items()]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(run_deck, name, deck, names, environment) for name, (deck, names) in runs.items()]
         for job in jobs:
             try:
                 name, values, seconds = job.result()
@@ -142,6 +173,10 @@ def main():
         print(f"chain_bench.py: {message}", file=sys.stderr)
     if failed:
         return 1
+
+    if address:
+        print(f"det_level_mv = {figures['chain_address']['det_level_mv']:.5g}")
+        return address_figures(Path(environment["SIGNOFF_DIR"]) / "chain_address" / "chain.dat")
 
     # DECISIONS
     trace = Path(environment["SIGNOFF_DIR"]) / "chain" / "chain.dat"
@@ -162,4 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

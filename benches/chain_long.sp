@@ -1,11 +1,12 @@
 wur receiver chain, 16 bits at -40 dBm from valid
 
-.param ten=2u code=8 emf=6.325m
+.param ten=2u code=8 emf=6.325m addr=0 tol=0
 .csparam tstop=81u t_one={ten+18u}
 .option method=trap reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/lmatch.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
 .include $ROOT/ip/wur_analog.sp
 
 * PACKET

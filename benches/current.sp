@@ -1,17 +1,20 @@
 wur active supply current, awake without carrier
 
-.param ten=2u code=8
+.param ten=2u code=8 addr=0 tol=0
 .option method=gear reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/sequencer_cosim.inc
-.include $ROOT/build/rtl/wur_sequencer_cells.sp
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
+.include $ROOT/build/rtl/wur_logic_cells.sp
 .include $ROOT/ip/wur_analog.sp
 
 * RECEIVER
 * d_cosim view on the switched rail; its kit buffers stand in for the output stage only
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 dout
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
@@ -26,8 +29,10 @@ xwells xrx.xamp.st1 xrx.xamp.st2 xrx.xamp.str1 xrx.xamp.str2 vdd 0 wur_fgamp_wel
 * shared with the comparator stopped it too, so they take their own clock inverter.
 vcells vdd_cells 0 {vdd}
 xcell_clock cell_clk clk_b vdd_drive 0 sg13g2_inv_1
-xcells vdd_cells 0 cell_clk en_seq code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
-+ cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
+xcells vdd_cells 0 cell_clk en_seq code0 code1 code2 code3 0
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid cell_match
++ wur_logic_cells
 xdummy_bias_en dummy_bias_en cell_bias_en vdd_drive 0 sg13g2_inv_1
 xdummy_rst1 dummy_rst1 cell_rst1_n vdd_drive 0 sg13g2_inv_1
 xdummy_rst2 dummy_rst2 cell_rst2_n vdd_drive 0 sg13g2_inv_1

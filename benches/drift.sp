@@ -1,6 +1,6 @@
 wur floating-gate drift over the 100 us window at code 8, leak imbalance on fg1p
 
-.param ten=2u code=8 tstep=1 vstep=0
+.param ten=2u code=8 tstep=1 vstep=0 addr=0 tol=0
 .include $ROOT/benches/drift_body.inc
 
 * GATE-CURRENT IMBALANCE

@@ -1,6 +1,7 @@
 .option method=gear reltol=1e-4 klu gmin=1e-15
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
 .include $ROOT/ip/wur_analog.sp
 
 xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk search_en dout wur_analog

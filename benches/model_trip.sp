@@ -1,11 +1,12 @@
 wur single-bit trip run: wake from power-down, then one bit of carrier from valid
 
-.param ten=2u code=8 emf=6.325m
+.param ten=2u code=8 emf=6.325m addr=0 tol=0
 .csparam t_stop=18.02u
 .option method=trap reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/lmatch.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
 .include $ROOT/ip/wur_analog.sp
 
 * BIT
@@ -21,7 +22,9 @@ xmatch rf_src rf_in wur_lmatch
 
 * RECEIVER
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 dout
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 

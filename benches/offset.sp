@@ -1,9 +1,10 @@
 wur residual offset after auto-zero, input-referred with the comparator, code 0
 
-.param ten=2u code=0 tstep=1 vstep=0
+.param ten=2u code=0 tstep=1 vstep=0 addr=0 tol=0
 .option method=gear reltol=1e-4 klu gmin=1e-15 chgtol=1e-16     ; gmin and chgtol: timestep failures at comparator decisions otherwise
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
 .include $ROOT/ip/wur_analog.sp
 
 xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog

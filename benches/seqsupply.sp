@@ -1,10 +1,11 @@
 wur sequencer supply switch from power-down through one wake-up and back, code 8
 
-.param ten=1u toff=18u tstop=28u
+.param ten=1u toff=18u tstop=28u addr=0 tol=0
 .csparam ten={ten} toff={toff} tstop={tstop} supply={vdd}
 .option method=gear reltol=1e-4
-.include $ROOT/benches/sequencer_cosim.inc
-.include $ROOT/build/rtl/wur_sequencer_cells.sp
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
+.include $ROOT/build/rtl/wur_logic_cells.sp
 
 vdd vdd 0 {vdd}
 
@@ -26,13 +27,17 @@ xcode3 code3 vdd 0 sg13g2_tiehi
 
 * SWITCH AND SEQUENCER
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 dout
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
 
 * KIT-CELL LOAD
 * Held in reset with its clock low, because on a solved rail ngspice stops with a NaN node when
 * these cells leave reset. It loads the rail with its capacitance and leakage only.
-xcells vdd_seq 0 0 0 code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
-+ cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
+xcells vdd_seq 0 0 0 code0 code1 code2 code3 0
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid cell_match
++ wur_logic_cells
 
 * BLOCK INPUTS
 xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1

@@ -3,7 +3,7 @@ wur sequencer wake-up from power-down behind its supply switch, code 8
 .param ten=3u toff=23u ten2=28u
 .csparam ten={ten} toff={toff} ten2={ten2} supply={vdd}
 .option method=gear reltol=1e-4
-.include $ROOT/build/rtl/wur_sequencer_cells.sp
+.include $ROOT/build/rtl/wur_logic_cells.sp
 
 vdd vdd 0 {vdd}
 
@@ -25,7 +25,9 @@ xcode3 code3 vdd 0 sg13g2_tiehi
 
 * SEQUENCER
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cells
 
 * BLOCK INPUTS
 xload_bias_en bias_en_b bias_en vdd 0 sg13g2_inv_1

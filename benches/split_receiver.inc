@@ -1,6 +1,8 @@
 * SEQUENCER
 * the d_cosim view on vdd with its reset from en; the chain wakes the supply switch
-xseq vdd 0 clk en code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xseq vdd 0 clk en code0 code1 code2 code3 dout
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
 
 * ANTENNA
 rrf rf_in 0 50

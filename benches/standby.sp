@@ -1,10 +1,11 @@
 wur power-down current after en falls: analog blocks, supply switch and kit-cell sequencer
 
-.param toff=20.3u code=8
+.param toff=20.3u code=8 addr=0 tol=0
 .csparam toff={toff} supply={vdd}
 .option method=gear reltol=1e-4 klu
-.include $ROOT/benches/sequencer_cosim.inc
-.include $ROOT/build/rtl/wur_sequencer_cells.sp
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
+.include $ROOT/build/rtl/wur_logic_cells.sp
 .include $ROOT/ip/wur_analog.sp
 
 * SUPPLIES
@@ -37,7 +38,9 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 * MACRO
 rrf rf_in 0 50
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cosim
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 dout
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
 xrx vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog
 cload dout 0 5f
 
@@ -51,13 +54,15 @@ xwells xrx.xamp.st1 xrx.xamp.st2 xrx.xamp.str1 xrx.xamp.str2 vdd 0 wur_fgamp_wel
 * clocked, so they start awake from .ic (count saturated at 12, every output high) with their
 * clock held low, and only their leakage and their reset at the fall of en are simulated.
 xcell_clock cell_clk vdd_drive vdd_drive 0 sg13g2_inv_1
-xcells vdd_seq 0 cell_clk en_seq code0 code1 code2 code3 cell_bias_en cell_rst1_n cell_rst2_n
-+ cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid wur_sequencer_cells
-.ic v(xcells.xcount_0.net5)=0 v(xcells.xcount_1.net5)=0
-.ic v(xcells.xcount_2.net5)={vdd} v(xcells.xcount_3.net5)={vdd}
-.ic v(xcells.xen_meta.net5)={vdd} v(xcells.xbias_en.net5)={vdd}
+xcells vdd_seq 0 cell_clk en_seq code0 code1 code2 code3 0
++ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
++ cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid cell_match
++ wur_logic_cells
+.ic v(xcells.xsequencer_count_0.net5)=0 v(xcells.xsequencer_count_1.net5)=0
+.ic v(xcells.xsequencer_count_2.net5)={vdd} v(xcells.xsequencer_count_3.net5)={vdd}
+.ic v(xcells.xsequencer_en_meta.net5)={vdd} v(xcells.xbias_en.net5)={vdd}
 .ic v(xcells.xrst1_n.net5)={vdd} v(xcells.xrst2_n.net5)={vdd}
-.ic v(xcells.xtrim_step.net5)={vdd} v(xcells.xcomp_en.net5)={vdd}
+.ic v(xcells.xsequencer_trim_step.net5)={vdd} v(xcells.xcomp_en.net5)={vdd}
 xdummy_bias_en dummy_bias_en cell_bias_en vdd_drive 0 sg13g2_inv_1
 xdummy_rst1 dummy_rst1 cell_rst1_n vdd_drive 0 sg13g2_inv_1
 xdummy_rst2 dummy_rst2 cell_rst2_n vdd_drive 0 sg13g2_inv_1

@@ -1,9 +1,10 @@
 wur threshold step at code 8, its sign, and the reset loops' settling
 
-.param ten=2u code=8 tstep=1 vstep=0
+.param ten=2u code=8 tstep=1 vstep=0 addr=0 tol=0
 .option method=gear reltol=1e-4 klu gmin=1e-15     ; gmin: timestep failures at comparator decisions otherwise, as in the comparator benches
 .include $ROOT/benches/receiver.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/benches/logic_cosim.inc
+.include $ROOT/benches/address_pins.inc
 .include $ROOT/ip/wur_analog.sp
 
 xana vdd 0 rf_in iref bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 clk comp_en dout wur_analog

@@ -2,10 +2,12 @@
 import re
 import sys
 
-SUBCKT = "wur_sequencer_cells"
-PORTS = ["vdd", "vss", "clk", "en", "code0", "code1", "code2", "code3",
+SUBCKT = "wur_logic_cells"
+PORTS = (["vdd", "vss", "clk", "en_seq", "code0", "code1", "code2", "code3", "dout"]
+         + [f"addr{bit}" for bit in range(16)] + ["tol0", "tol1",
          "bias_en", "rst1_n", "rst2_n", "trim0", "trim1", "trim2", "trim3",
-         "comp_en", "valid"]
+         "comp_en", "valid", "match"])
+BUSES = ("code", "trim", "addr", "tol")
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -21,14 +23,16 @@ def kit_pin_orders(path):
     return orders
 
 
+# An escaped hierarchical name such as \correlator.history [3] becomes correlator_history_3.
 def node(net):
     net = net.strip().lstrip("\\")
-    if not re.fullmatch(r"\w+(\[\d+\])?", net):
+    if not re.fullmatch(r"[\w.]+\s?(\[\d+\])?", net):
         sys.exit(f"net {net!r} is a constant or an expression; tie it with a kit cell")
+    net = re.sub(r"\s", "", net).replace(".", "_")
     match = re.fullmatch(r"(\w+)\[(\d+)\]", net)
     if match:
         name, bit = match.groups()
-        return f"{name}{bit}" if name in ("code", "trim") else f"{name}_{bit}"
+        return f"{name}{bit}" if name in BUSES else f"{name}_{bit}"
     return net
 
 

@@ -52,7 +52,7 @@ def test_header_parameters_follow_the_chain_deck(tmp_path):
     lines = (folder / "run.sp").read_text().splitlines()
     assert lines[0].startswith("wur receiver chain")
     assert lines[1:3] == [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    own = lines.index(".param ten=2u code=8 emf=6.325m")
+    own = lines.index(".param ten=2u code=8 emf=6.325m addr=0 tol=0")
     given = lines.index(".param emf=0.00317 code=15")
     assert own < given < lines.index(".end") == len(lines) - 1
     assert not any("$ROOT" in line or line.startswith(".include $") for line in lines)

@@ -13,7 +13,8 @@ import bench_figures  # noqa: E402
 import spice_deck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-CHECKOUT_FILES = ["Makefile", "rtl/wur_sequencer.sv", "rtl/wur_sequencer_cosim.sv", "benches/sequencer_cosim.inc"]
+CHECKOUT_FILES = ["Makefile", "rtl/wur_sequencer.sv", "rtl/wur_correlator.sv", "rtl/wur_logic.sv",
+                  "rtl/wur_logic_cosim.sv", "benches/logic_cosim.inc"]
 
 
 # DECKS
@@ -35,7 +36,7 @@ def test_ngspice_failures_void_a_run():
     # the trip searches stop and resume, which ngspice reports as an interruption
     assert spice_deck.void_reason("tran simulation interrupted\ndoAnalyses: pause requested\n") is None
     assert spice_deck.void_reason("Error: no such vector out1_diff\n") is not None
-    assert spice_deck.void_reason("/tmp/x/wur_sequencer.vvp: Unable to open input file.\n") is not None
+    assert spice_deck.void_reason("/tmp/x/wur_logic.vvp: Unable to open input file.\n") is not None
 
 
 def test_operating_point_warning_does_not_void_a_run():
@@ -89,7 +90,7 @@ def test_checkout_with_capitals_stops_before_any_run(tmp_path):
     built = make_rtl(checkout)
     assert built.returncode != 0
     assert "capital letters" in built.stderr and str(checkout) in built.stderr
-    assert not (checkout / "build" / "rtl" / "wur_sequencer.vvp").exists()
+    assert not (checkout / "build" / "rtl" / "wur_logic.vvp").exists()
     with pytest.raises(spice_deck.RunError, match="capital letters"):
         run_short_deck(checkout, tmp_path)
     assert not (tmp_path / "run.log").exists()

@@ -1,7 +1,7 @@
 kit-cell sequencer behind a plain 1 kohm, stops with NaN as its reset is released
 
 .option method=gear reltol=1e-4
-.include $ROOT/build/rtl/wur_sequencer_cells.sp
+.include $ROOT/build/rtl/wur_logic_cells.sp
 
 * SOFT RAIL
 vsupply supply 0 {vdd}
@@ -16,7 +16,9 @@ vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 {vdd}
 
-xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid wur_sequencer_cells
+xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cells
 
 .control
 save vdd_seq bias_en
