@@ -18,6 +18,7 @@ CORNERS = ["typ", "slow", "fast"]
 NETLIST = {
     "chain": "extracted core",
     "chain_long": "extracted core",
+    "chain_address": "extracted core",
     "current": "extracted core",
     "standby": "extracted core",
     "offset": "extracted core",

@@ -1,14 +1,15 @@
-export DESIGN_NAME = wur_sequencer
-export DESIGN_NICKNAME = wur_sequencer
+export DESIGN_NAME = wur_logic
+export DESIGN_NICKNAME = wur_logic
 export PLATFORM = ihp-sg13g2
 
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/wur_sequencer.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/wur_sequencer.sv $(PROJECT_ROOT)/rtl/wur_correlator.sv \
+  $(PROJECT_ROOT)/rtl/wur_logic.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
-export SEQUENCER_SDC = $(SDC_FILE)
+export LOGIC_SDC = $(SDC_FILE)
 
 # CORNERS
 # The stock flow repairs only its one corner unless both extremes are loaded. They are

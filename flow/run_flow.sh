@@ -27,20 +27,36 @@ start=$(date +%s)
   { tail -n 30 "$work/flow.log" >&2; echo "run_flow.sh: the flow failed, see $work/flow.log" >&2; exit 1; }
 
 # SLACK AT EACH CORNER
-results=$work/results/ihp-sg13g2/wur_sequencer/base
+# Each corner is timed with its own wire RC from the kit's OpenRCX rules (max at slow, min
+# at fast) and again with the platform's rules of the stock flow, which give lighter wires
+# than the kit's min rules on short nets. The worse of the two stands.
+results=$work/results/ihp-sg13g2/wur_logic/base
+kit_rules=$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx
+platform_rules=$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules
+reports=
 for corner in slow fast; do
   case $corner in
-    slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) liberty=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib; own_rules=$kit_rules/ihp-sg13g2.max.magic.rules ;;
+    fast) liberty=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib; own_rules=$kit_rules/ihp-sg13g2.min.magic.rules ;;
   esac
-  FLOW_RESULTS=$results FLOW_CORNER=$corner FLOW_LIB=$liberty FLOW_SDC=$root/flow/constraint.sdc \
-    FLOW_REPORT=$work/slack_$corner.rpt FLOW_PATHS=$work/paths_$corner.rpt \
-    openroad -exit -no_init -threads 1 "$root/flow/slack.tcl" > "$work/slack_$corner.log" 2>&1 ||
-    { cat "$work/slack_$corner.log" >&2; echo "run_flow.sh: timing at $corner failed" >&2; exit 1; }
+  for wires in kit platform; do
+    case $wires in
+      kit) rules=$own_rules ;;
+      platform) rules=$platform_rules ;;
+    esac
+    [ -f "$rules" ] || { echo "run_flow.sh: no OpenRCX rules at $rules" >&2; exit 1; }
+    name=${corner}_$wires
+    FLOW_RESULTS=$results FLOW_CORNER=$corner FLOW_LIB=$liberty FLOW_RCX_RULES=$rules \
+      FLOW_SDC=$root/flow/constraint.sdc FLOW_SPEF=$work/$name.spef \
+      FLOW_REPORT=$work/slack_$name.rpt FLOW_PATHS=$work/paths_$name.rpt \
+      openroad -exit -no_init -threads 1 "$root/flow/slack.tcl" > "$work/slack_$name.log" 2>&1 ||
+      { cat "$work/slack_$name.log" >&2; echo "run_flow.sh: timing at $corner with $wires wires failed" >&2; exit 1; }
+    reports="$reports $work/slack_$name.rpt"
+  done
 done
 echo "run_flow.sh: flow and timing took $(( $(date +%s) - start )) s, in $work"
 
 python3 "$root/flow/read_flow.py" \
-  --route-log "$work/logs/ihp-sg13g2/wur_sequencer/base/5_2_route.log" \
-  --route-drc "$work/reports/ihp-sg13g2/wur_sequencer/base/5_route_drc.rpt" \
-  "$work/slack_slow.rpt" "$work/slack_fast.rpt"
+  --route-log "$work/logs/ihp-sg13g2/wur_logic/base/5_2_route.log" \
+  --route-drc "$work/reports/ihp-sg13g2/wur_logic/base/5_route_drc.rpt" \
+  $reports

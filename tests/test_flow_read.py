@@ -7,24 +7,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
 import read_flow  # noqa: E402
-from read_flow import ReportError, route_violations, worst_slacks  # noqa: E402
+from read_flow import ReportError, corner_slacks, route_violations, worst_slacks  # noqa: E402
 
 CLEAN_LOG = (CASES / "flow_route_clean.log").read_text()
 FAILED_LOG = (CASES / "flow_route_violations.log").read_text()
 FAILED_DRC = (CASES / "flow_route_violations.rpt").read_text()
-SLOW = (CASES / "flow_slack_slow.rpt").read_text()
-FAST = (CASES / "flow_slack_fast.rpt").read_text()
-
-CLK_HOLD_ROWS = """count[3]$_DFFE_PN0P_/D (sg13g2_dfrbpq_1)    0.3003    0.6839    0.3836 (MET)
-comp_en$_DFF_PN0_/D (sg13g2_dfrbpq_1)    0.3050    0.6998    0.3949 (MET)
-"""
-
-
-def hold_section(text, group):
-    """The start and end of one hold group's block in a slack report."""
-    start = text.index(f"min_delay/hold group {group}")
-    end = text.find("\n\n", text.index("-----", start))
-    return start, end
+REPORTS = ["flow_slack_slow_kit.rpt", "flow_slack_slow_platform.rpt", "flow_slack_fast_kit.rpt",
+           "flow_slack_fast_platform.rpt"]
+SLOW_KIT, SLOW_PLATFORM, FAST_KIT, FAST_PLATFORM = [(CASES / name).read_text() for name in REPORTS]
 
 
 # ROUTE VIOLATIONS
@@ -67,102 +57,87 @@ def test_garbled_count_fails():
 
 # SLACKS
 def test_known_slacks():
-    assert worst_slacks(SLOW, "slow") == (598.8410, 0.3836)
-    assert worst_slacks(FAST, "fast") == (599.4487, 0.1016)
-
-
-def test_worst_row_in_both_orders():
-    rows = CLK_HOLD_ROWS.splitlines()
-    swapped = SLOW.replace(CLK_HOLD_ROWS, rows[1] + "\n" + rows[0] + "\n")
-    assert swapped != SLOW
-    assert worst_slacks(swapped, "slow")[1] == 0.3836
-
-
-def test_worst_group_in_both_orders():
-    # a removal miss makes the asynchronous group the worst, placed before and after the clock group
-    late = SLOW.replace("0.6819    0.4848 (MET)", "0.0970   -0.1000 (VIOLATED)", 1)
-    assert worst_slacks(late, "slow")[1] == -0.1
-    async_start, async_end = hold_section(late, "asynchronous")
-    clk_start, clk_end = hold_section(late, "clk")
-    moved = late[:async_start] + late[clk_start:clk_end] + "\n\n" + late[async_start:async_end] + late[clk_end:]
-    assert moved.index("group clk") < moved.index("hold group asynchronous")
-    assert worst_slacks(moved, "slow") == (598.8410, -0.1)
+    assert worst_slacks(SLOW_KIT) == ("slow", "ihp-sg13g2.max.magic.rules", 200.0924, 0.4528)
+    assert worst_slacks(FAST_PLATFORM) == ("fast", "rcx_patterns.rules", 199.9912, 0.1028)
 
 
 def test_setup_and_hold_are_not_swapped():
-    setup, hold = worst_slacks(SLOW, "slow")
-    assert setup > 500 > hold > 0
+    _, _, setup, hold = worst_slacks(FAST_KIT)
+    assert setup > 100 > hold > 0
+    with pytest.raises(ReportError, match="unreadable"):
+        worst_slacks(FAST_KIT.replace("worst slack max", "worst slack tmp").replace("worst slack min", "worst slack max")
+                     .replace("worst slack tmp", "worst slack min"))
 
 
-def test_sign_disagreeing_with_verdict_fails():
-    with pytest.raises(ReportError, match="marked"):
-        worst_slacks(SLOW.replace("0.3836 (MET)", "-0.3836 (MET)"), "slow")
+def test_worst_wires_in_both_orders():
+    reports = [worst_slacks(text) for text in (SLOW_KIT, SLOW_PLATFORM, FAST_KIT, FAST_PLATFORM)]
+    expected = {"slow": (200.0798, 0.3880), "fast": (199.9912, 0.1028)}
+    assert corner_slacks(reports) == expected
+    assert corner_slacks(reports[::-1]) == expected
+    # the kit's rules worst at fast
+    lighter = worst_slacks(FAST_KIT.replace("worst slack min 0.1187", "worst slack min 0.0500"))
+    assert corner_slacks(reports[:2] + [lighter, reports[3]])["fast"] == (199.9912, 0.05)
 
 
-def test_report_of_the_other_corner_fails():
-    with pytest.raises(ReportError):
-        worst_slacks(FAST, "slow")
-    with pytest.raises(ReportError):
-        worst_slacks(SLOW.replace("corner slow", "corner fast"), "fast")
+def test_corner_without_its_own_wires_fails():
+    reports = [worst_slacks(text) for text in (SLOW_KIT, SLOW_PLATFORM, FAST_PLATFORM)]
+    with pytest.raises(ReportError, match="fast is timed with"):
+        corner_slacks(reports)
+    swapped = worst_slacks(FAST_KIT.replace("ihp-sg13g2.min.magic.rules", "ihp-sg13g2.max.magic.rules"))
+    with pytest.raises(ReportError, match="fast is timed with"):
+        corner_slacks(reports + [swapped])
+
+
+def test_report_given_twice_fails():
+    reports = [worst_slacks(text) for text in (SLOW_KIT, SLOW_PLATFORM, FAST_KIT, FAST_PLATFORM, FAST_KIT)]
+    with pytest.raises(ReportError, match="twice"):
+        corner_slacks(reports)
+
+
+def test_liberty_of_the_other_corner_fails():
+    with pytest.raises(ReportError, match="Liberty"):
+        worst_slacks(SLOW_KIT.replace("corner slow", "corner fast"))
 
 
 def test_cut_report_fails():
-    with pytest.raises(ReportError, match="cut short"):
-        worst_slacks(SLOW[:SLOW.index("min_delay/hold group clk")], "slow")
-
-
-def test_missing_group_fails():
-    start, end = hold_section(SLOW, "asynchronous")
-    with pytest.raises(ReportError, match="asynchronous"):
-        worst_slacks(SLOW[:start] + SLOW[end:], "slow")
+    with pytest.raises(ReportError):
+        worst_slacks(SLOW_KIT[:SLOW_KIT.index("hold")])
 
 
 def test_constraint_warning_fails():
-    warned = SLOW.replace("max_delay/setup group asynchronous",
-                          "Warning: There are 1 input ports missing set_input_delay.\n  en\n"
-                          "max_delay/setup group asynchronous", 1)
-    with pytest.raises(ReportError, match="ahead of the paths"):
-        worst_slacks(warned, "slow")
+    warned = SLOW_KIT.replace("setup\n", "Warning: There are 1 input ports missing set_input_delay.\nsetup\n", 1)
+    with pytest.raises(ReportError, match="check_setup"):
+        worst_slacks(warned)
 
 
-def test_garbled_row_fails():
+def test_garbled_slack_fails():
     with pytest.raises(ReportError, match="unreadable"):
-        worst_slacks(SLOW.replace("0.3836 (MET)", "0.38 36 (MET)"), "slow")
-
-
-def test_no_paths_fails():
-    with pytest.raises(ReportError):
-        worst_slacks(SLOW.replace(CLK_HOLD_ROWS, "No paths found.\n"), "slow")
+        worst_slacks(SLOW_KIT.replace("0.4528", "0.45 28"))
+    with pytest.raises(ReportError, match="unreadable"):
+        worst_slacks(SLOW_KIT.replace("worst slack min 0.4528", "worst slack min INF"))
 
 
 # COMMAND
 def write_cases(tmp_path):
-    for name in ("flow_route_clean.log", "flow_slack_slow.rpt", "flow_slack_fast.rpt"):
+    for name in ["flow_route_clean.log"] + REPORTS:
         (tmp_path / name).write_text((CASES / name).read_text())
     (tmp_path / "drc.rpt").write_text("")
-    return [f"--route-log={tmp_path / 'flow_route_clean.log'}", f"--route-drc={tmp_path / 'drc.rpt'}",
-            str(tmp_path / "flow_slack_slow.rpt"), str(tmp_path / "flow_slack_fast.rpt")]
+    return ([f"--route-log={tmp_path / 'flow_route_clean.log'}", f"--route-drc={tmp_path / 'drc.rpt'}"]
+            + [str(tmp_path / name) for name in REPORTS])
 
 
 def test_command_prints_every_figure(tmp_path, capsys):
     assert read_flow.main(write_cases(tmp_path)) == 0
-    assert capsys.readouterr().out.splitlines() == [
+    assert capsys.readouterr().out.splitlines()[-5:] == [
         "route_violations = 0",
-        "setup_slack_slow_ns = 598.8410",
-        "hold_slack_slow_ns = 0.3836",
-        "setup_slack_fast_ns = 599.4487",
-        "hold_slack_fast_ns = 0.1016",
+        "setup_slack_slow_ns = 200.0798",
+        "hold_slack_slow_ns = 0.3880",
+        "setup_slack_fast_ns = 199.9912",
+        "hold_slack_fast_ns = 0.1028",
     ]
 
 
-def test_corners_given_in_the_wrong_order_fail(tmp_path, capsys):
-    args = write_cases(tmp_path)
-    args[2], args[3] = args[3], args[2]
-    assert read_flow.main(args) == 1
-    assert capsys.readouterr().out == ""
-
-
-@pytest.mark.parametrize("missing", ["drc.rpt", "flow_slack_fast.rpt", "flow_route_clean.log"])
+@pytest.mark.parametrize("missing", ["drc.rpt", "flow_slack_fast_kit.rpt", "flow_route_clean.log"])
 def test_missing_report_fails(tmp_path, capsys, missing):
     args = write_cases(tmp_path)
     (tmp_path / missing).unlink()

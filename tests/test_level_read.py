@@ -55,4 +55,6 @@ def test_ratio_refuses_a_level_that_is_not_positive(chain, loaded):
 
 def test_chain_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert chain_bench.main() == 2
+    assert chain_bench.main(["chain_bench.py"]) == 2
+    assert chain_bench.main(["chain_bench.py", "address"]) == 2
+    assert chain_bench.main(["chain_bench.py", "adress"]) == 2
