@@ -8,7 +8,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_RTL := rtl/wur_sequencer.sv
 COSIM_RTL := $(SEQUENCER_RTL) rtl/wur_sequencer_cosim.sv
 
-.PHONY: all chain chain-long sequencer-wake mismatch check test rtl synth layout extract predict datasheet clean
+.PHONY: all chain chain-long sequencer-wake mismatch check test rtl synth layout extract predict predict-packet datasheet clean
 
 all: rtl synth
 
@@ -113,7 +113,16 @@ predict:
 		{ echo "make $@: PIN '$(PIN)' is not a number of dBm; use for example PIN=-44" >&2; exit 2; }
 	$(call need_tool,signoff)
 	$(MAKE) --no-print-directory rtl layout
-	python3 model/predict.py --pin=$(PIN) --corner $(CORNER)
+	python3 model/predict.py --pin=$(PIN) --corner $(CORNER) $(PACKET_OPTIONS)
+
+# The same figures from the value table that the datasheet reads, without simulating.
+predict-packet:
+	$(need_corner)
+	@python3 -c 'import math, sys; sys.exit(not math.isfinite(float(sys.argv[1])))' '$(PIN)' 2>/dev/null || \
+		{ echo "make $@: PIN '$(PIN)' is not a number of dBm; use for example PIN=-44" >&2; exit 2; }
+	python3 model/predict.py --pin=$(PIN) --corner $(CORNER) --values $(DATASHEET_VALUES) $(PACKET_OPTIONS)
+
+PACKET_OPTIONS = $(if $(ADDRESS),--address $(ADDRESS)) $(if $(PERIOD),--period $(PERIOD))
 
 # DATASHEET
 # doc/values/ holds copies of the value tables of the last sign-off runs; make values renews them

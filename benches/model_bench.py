@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -13,73 +12,49 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bench_figures  # noqa: E402
+import chain_bench  # noqa: E402
 import model_trip  # noqa: E402
 import wur_model  # noqa: E402
-from spice_deck import STDCELL, RunError, check_image_path, flatten, run_ngspice  # noqa: E402
+from spice_deck import RunError, run_ngspice  # noqa: E402
 
 JOBS = 2
 LIMITS = ROOT / "signoff" / "devwakereceiver.limits.toml"
 
 # RUNS
-# name: (deck, deck parameters, figures read from its log)
-TRIP_FIGURES = ["level_mv", "out1_swing_mv", "dout_bit"]
+# name: (deck, figures read from its log)
+TRIP_FIGURES = ["pin_dbm", "level_mv", "out1_swing_mv", "dout_bit"]
+TRIPS = ("trip_high", "trip_low")
 RUNS = {
-    "trip_high": ("benches/model_trip.sp", {"emf": wur_model.emf_volts(model_trip.HIGH_DBM)}, TRIP_FIGURES),
-    "trip_low": ("benches/model_trip.sp", {"emf": wur_model.emf_volts(model_trip.LOW_DBM)}, TRIP_FIGURES),
-    "detector_loaded": ("benches/model_detector.sp", {}, ["level_mv"]),
-    "drift": ("benches/drift.sp", {}, ["drift_mv"]),
-    "threshold": ("benches/threshold.sp", {}, ["step_mv"]),
-    "offset": ("benches/offset.sp", {}, ["residual_mv"]),
-    "amplifier": ("benches/amplifier.sp", {}, ["gain", "bw_khz", "stage1_gain"]),
-    "noise": ("benches/noise.sp", {}, []),
+    "trip_high": ("benches/model_trip_high.sp", TRIP_FIGURES),
+    "trip_low": ("benches/model_trip_low.sp", TRIP_FIGURES),
+    "detector_loaded": ("benches/model_detector.sp", ["level_mv"]),
+    "drift": ("benches/drift.sp", ["drift_mv"]),
+    "threshold": ("benches/threshold.sp", ["step_mv"]),
+    "offset": ("benches/offset.sp", ["residual_mv"]),
+    "amplifier": ("benches/amplifier.sp", ["gain", "bw_khz", "stage1_gain"]),
+    "noise": ("benches/noise.sp", []),
 }
 NOISE_POST = ["band_uv", "frozen_uv", "ktc2_uv", "sigma_uv"]
 
+# The model is read at the trip decks' own powers and at the pin code, so the corner's supply is
+# the only parameter that the header may set. Any other (emf or code given to signoff) is refused
+# rather than let it move one deck and not the model.
+HEADER_PARAMETERS = {"vdd"}
+
 
 # DECKS
-def set_parameters(lines, values):
-    """Sets deck parameters on the deck's own .param lines; each one must be found exactly once."""
-    done = set()
-    for index, line in enumerate(lines):
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in values.items():
-            pattern = re.compile(rf"(\s{name}\s*=\s*)\S+")
-            if pattern.search(line):
-                if name in done:
-                    raise RunError(f"parameter {name} is set twice")
-                line = pattern.sub(lambda m: m.group(1) + f"{value:.6g}", line)
-                done.add(name)
-        lines[index] = line
-    missing = set(values) - done
-    if missing:
-        raise RunError(f"no .param line sets {', '.join(sorted(missing))}")
-    return lines
-
-
-def write_deck(name, deck, values, environment):
-    folder = Path(environment["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    title, *lines = flatten(ROOT / deck, ROOT)
-    check_image_path(lines, ROOT)
-    lines = set_parameters(lines, values)
-    stdcell = Path(environment["PDK_ROOT"]) / STDCELL
-    text = [title,
-            f".include {environment['SIGNOFF_HEADER']}",
-            f".include {environment['SIGNOFF_NETLIST']}",
-            f".include {stdcell}"] + lines
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
-    return folder
+def refused_parameters(environment):
+    _, names = chain_bench.header_parameters(environment["SIGNOFF_HEADER"])
+    return sorted(names - HEADER_PARAMETERS)
 
 
 def run_deck(name, environment):
-    deck, values, names = RUNS[name]
-    folder = write_deck(name, deck, values, environment)
+    deck, names = RUNS[name]
+    folder = chain_bench.write_deck(name, deck, environment)
     seconds = run_ngspice(name, folder)
-    figures = bench_figures.read_figures(folder / "run.log", names)
     if name == "noise":
-        figures = noise_post(folder)
-    return name, figures, seconds
+        return name, noise_post(folder), seconds
+    return name, bench_figures.read_figures(folder / "run.log", names), seconds
 
 
 def noise_post(folder):
@@ -90,6 +65,21 @@ def noise_post(folder):
     if result.returncode != 0:
         raise RunError(f"noise.py returned {result.returncode} (see {folder}/post.log)")
     return bench_figures.read_figures(folder / "post.log", NOISE_POST)
+
+
+def simulate(names, environment):
+    """Figures and seconds of each run, two at a time. The first failure stops the decks that have
+    not started, since the model needs every block figure."""
+    figures, seconds = {}, {}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = [pool.submit(run_deck, name, environment) for name in names]
+        try:
+            for job in as_completed(jobs):
+                name, values, spent = job.result()
+                figures[name], seconds[name] = values, spent
+        finally:
+            pool.shutdown(cancel_futures=True)
+    return figures, seconds
 
 
 # CORNER
@@ -104,6 +94,59 @@ def at_locked_corner(environment):
             and math.isclose(float(environment["SIGNOFF_TEMP"]), corner["temp"]))
 
 
+# FIGURES
+def report(figures, trips):
+    """Prints the model's figures and, with trips, the transistor comparison; returns the exit status."""
+    p = bench_figures.parameters(figures)
+    one, zero = wur_model.margins_mv(p, wur_model.REFERENCE_DBM, wur_model.BENCH_CODE)
+    print(f"step_mv = {p.step_mv:.5g}")
+    print(f"settled = {p.settled:.6f}")
+    print(f"noise_sigma_uv = {1e3 * p.noise_sigma_mv:.4g}")
+    print(f"model_trip_dbm = {wur_model.trip_power_dbm(p):.4f}")
+    print(f"one_margin_mv = {one:.4f}")
+    print(f"zero_margin_mv = {zero:.4f}")
+    status = report_trips(p, figures) if trips else 0
+
+    # STRETCH
+    # Searched after the binding figures are out, and a search that fails prints no figure but
+    # leaves the exit status alone, so it cannot void them.
+    try:
+        sensitivity = wur_model.sensitivity_dbm(p)
+    except ValueError as error:
+        print(f"model_bench.py: no sensitivity figure: {error}", file=sys.stderr)
+    else:
+        print(f"sensitivity_dbm = {sensitivity:.3f}")
+        print(f"sensitivity_code = {wur_model.half_signal_code(p, sensitivity)}")
+    return status
+
+
+def report_trips(p, figures):
+    # DETECTOR LEVEL OF THE TRIP RUNS
+    # against the detector into the amplifier in hold at the detector bench's step
+    high, low = figures["trip_high"], figures["trip_low"]
+    print(f"trip_level_mv = {high['level_mv']:.5g}")
+    print(f"detector_loaded_level_mv = {p.detector_level_mv:.5g}")
+    print(f"trip_level_ratio = {high['level_mv'] / p.detector_level_mv:.4f}")
+    print(f"trip_level_low_mv = {low['level_mv']:.5g}")
+    print(f"decision_high = {high['dout_bit']:.0f}")
+    print(f"decision_low = {low['dout_bit']:.0f}")
+
+    # TRANSISTOR TRIP
+    try:
+        stage1 = figures["amplifier"]["stage1_gain"]
+        margin_high = model_trip.input_margin_mv(high["out1_swing_mv"], stage1)
+        margin_low = model_trip.input_margin_mv(low["out1_swing_mv"], stage1)
+        transistor = model_trip.square_law_trip_dbm(margin_high, margin_low, high["pin_dbm"], low["pin_dbm"])
+    except ValueError as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    print(f"margin_high_mv = {margin_high:.5g}")
+    print(f"margin_low_mv = {margin_low:.5g}")
+    print(f"transistor_trip_dbm = {transistor:.4f}")
+    print(f"trip_error_db = {wur_model.trip_power_dbm(p) - transistor:.4f}")
+    return 0
+
+
 # MAIN
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -112,65 +155,36 @@ def main():
             print(f"model_bench.py: {key} is not set; run it as signoff's model bench", file=sys.stderr)
             return 2
     environment = dict(os.environ)
-    figures, seconds = {}, {}
-    pool = ThreadPoolExecutor(max_workers=JOBS)
     try:
-        # Model agreement is judged at the locked corners only, so the variants (slow at 85 C for
-        # the sensitivity) skip the two trip runs, which take most of the time.
+        refused = refused_parameters(environment)
+        # Model agreement is judged at the locked corners only, so the variants (slow at 85 C)
+        # skip the two trip runs, which take most of the time.
         trips = at_locked_corner(environment)
-        names = [name for name in RUNS if trips or name not in ("trip_high", "trip_low")]
-        jobs = [pool.submit(run_deck, name, environment) for name in names]
-        for job in as_completed(jobs):
-            name, values, spent = job.result()
-            figures[name], seconds[name] = values, spent
-        p = bench_figures.parameters(figures)
-        model = wur_model.trip_power_dbm(p)
-        sensitivity = wur_model.sensitivity_dbm(p)
+    except (RunError, OSError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    if refused:
+        print(f"model_bench.py: the model bench sets its own input powers and code, so it cannot run "
+              f"with {', '.join(refused)} given", file=sys.stderr)
+        return 1
+
+    names = [name for name in RUNS if trips or name not in TRIPS]
+    try:
+        figures, seconds = simulate(names, environment)
     except (RunError, ValueError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
-    finally:
-        # a failed run stops the decks that have not started; those running finish
-        pool.shutdown(cancel_futures=True)
     for name in names:
         print(f"{name}_seconds = {seconds[name]:.0f}")
-
-    # MODEL
-    print(f"step_mv = {p.step_mv:.5g}")
-    print(f"settled = {p.settled:.6f}")
-    print(f"noise_sigma_uv = {1e3 * p.noise_sigma_mv:.4g}")
-    print(f"model_trip_dbm = {model:.4f}")
-    print(f"sensitivity_dbm = {sensitivity:.3f}")
-    print(f"sensitivity_code = {wur_model.half_signal_code(p, sensitivity)}")
-    if "trip_high" not in figures:
-        print(f"no trip runs at {environment['SIGNOFF_CORNER']}, {environment['SIGNOFF_VDD']} V, "
-              f"{environment['SIGNOFF_TEMP']} C, a variant of a locked corner")
-        return 0
-
-    # DETECTOR LEVEL OF THE TRIP RUNS
-    # against the detector into the amplifier in hold at the detector bench's step
-    high, low = figures["trip_high"], figures["trip_low"]
-    print(f"trip_level_mv = {high['level_mv']:.5g}")
-    print(f"detector_loaded_level_mv = {p.detector_level_mv:.5g}")
-    print(f"trip_level_ratio = {high['level_mv'] / p.detector_level_mv:.4f}")
-    print(f"trip_level_low_mv = {low['level_mv']:.5g}")
-
-    # TRANSISTOR TRIP
     try:
-        stage1 = figures["amplifier"]["stage1_gain"]
-        margin_high = model_trip.input_margin_mv(high["out1_swing_mv"], stage1)
-        margin_low = model_trip.input_margin_mv(low["out1_swing_mv"], stage1)
-        transistor = model_trip.square_law_trip_dbm(margin_high, margin_low)
+        status = report(figures, trips)
     except ValueError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
-    print(f"margin_high_mv = {margin_high:.5g}")
-    print(f"margin_low_mv = {margin_low:.5g}")
-    print(f"decision_high = {high['dout_bit']:.0f}")
-    print(f"decision_low = {low['dout_bit']:.0f}")
-    print(f"transistor_trip_dbm = {transistor:.4f}")
-    print(f"trip_error_db = {model - transistor:.4f}")
-    return 0
+    if not trips:
+        print(f"no trip runs at {environment['SIGNOFF_CORNER']}, {environment['SIGNOFF_VDD']} V, "
+              f"{environment['SIGNOFF_TEMP']} C, a variant of a locked corner")
+    return status
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -7,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import values as value_table  # noqa: E402
 import wur_model  # noqa: E402
+import wur_packet  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "devwakereceiver.toml"
@@ -191,6 +193,12 @@ def new_figure():
     return plt, figure, axes
 
 
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_detector(parameters, path):
     plt, figure, axes = new_figure()
     powers = [-60 + 0.5 * k for k in range(61)]
@@ -201,9 +209,7 @@ def plot_detector(parameters, path):
     axes.set_xlabel("input power available from 50 ohm (dBm)")
     axes.set_ylabel("det_p - det_n (mV)")
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 def plot_error_rate(parameters, path, code):
@@ -220,9 +226,7 @@ def plot_error_rate(parameters, path, code):
     axes.set_xlabel("input power available from 50 ohm (dBm)")
     axes.set_ylabel("bit error rate (model)")
     axes.legend(fontsize=7, ncol=2, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 def plot_threshold(parameters, path):
@@ -236,9 +240,7 @@ def plot_threshold(parameters, path):
     axes.set_xlabel("code")
     axes.set_ylabel("threshold, input-referred (mV)")
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 # MODEL TABLE
@@ -257,12 +259,78 @@ def model_table(parameters):
         ("Noise sigma, estimate (uV)", lambda p: f"{1e3 * p.noise_sigma_mv:.1f}"),
         ("Settled share at the bit centre", lambda p: f"{p.settled:.5f}"),
         ("Trip power at code 8 (dBm)", lambda p: f"{wur_model.trip_power_dbm(p, 8):.2f}"),
+        ("Margin of a '0' after a '1' at -40 dBm, code 8 (mV)",
+         lambda p: f"{wur_model.margins_mv(p, -40.0, 8)[1]:.3f}"),
         ("Bit error rate at -40 dBm, code 8", lambda p: rate_text(wur_model.bit_error_rate(p, -40.0, 8))),
         ("Sensitivity at 1e-3, code nearest half the signal (dBm)", lambda p: f"{wur_model.sensitivity_dbm(p):.2f}"),
     ]
     for label, cell in rows:
         lines.append(f"| {label} | " + " | ".join(cell(p) for p in parameters.values()) + " |")
     return "\n".join(lines)
+
+
+# CORRELATOR
+CORRELATOR_PORTS = """\
+| Port | Direction | Description |
+|---|---|---|
+| `addr[15:0]` | input | address of the node, `addr[15]` sent first; static while `en` is high |
+| `tol[1:0]` | input | number of bits that may be wrong, 0 to 3 |
+| `match` | output | rises when the last 16 bits match `addr` within `tol`, and stays high until `en` falls |"""
+
+CORRELATOR_TIMING = """\
+| Event | Time |
+|---|---|
+| first decision taken | at `valid`, 14 us after `en` |
+| earliest `match` | once 62 decisions have been taken since `valid` |
+| latest start of an address that the window sees | 22 us after `valid` (86 us of decisions less 64 us of address) |
+| `match` after the sample that completes the address | within two clocks |"""
+
+WAKE_CASES = [(76.0, 0xA5A0), (76.0, 0x5A5F), (80.0, 0xA5A0), (80.0, 0x5A5F), (100.0, 0xA5A0)]
+MISS_POWERS = [-52 + 0.2 * k for k in range(61)]
+
+
+def probability_text(probability):
+    return f"below {wur_packet.RESOLVED:.0e}" if probability < wur_packet.RESOLVED else f"{probability:.2g}"
+
+
+def wake_table():
+    lines = ["| Copy period | Address | Worst windows to wake | Mean windows to wake | Phases that never wake |",
+             "|---|---|---|---|---|"]
+    for period, address in WAKE_CASES:
+        wake = wur_packet.wake_over_phase(address, period)
+        worst = "never" if math.isinf(wake.worst) else f"{wake.worst:.0f}"
+        mean = "never" if math.isinf(wake.mean) else f"{wake.mean:.1f}"
+        lines.append(f"| {period:g} us | 0x{address:04X} | {worst} | {mean} | {100 * wake.never:.0f}% |")
+    return "\n".join(lines)
+
+
+def rates_table(parameters):
+    corners = list(parameters)
+    lines = ["| `tol` | " + " | ".join(f"Miss at -40 dBm, {corner}" for corner in corners) + " | "
+             + " | ".join(f"Power for a 1e-3 miss, {corner} (dBm)" for corner in corners)
+             + " | False matches a window |",
+             "|---" * (2 * len(corners) + 2) + "|"]
+    for tol in wur_packet.TOLERANCES:
+        misses = [probability_text(wur_packet.worst_legal_miss(p, -40.0, tol)) for p in parameters.values()]
+        powers = [f"{wur_packet.address_sensitivity_dbm(p, tol):.2f}" for p in parameters.values()]
+        lines.append(f"| {tol} | " + " | ".join(misses + powers)
+                     + f" | {wur_packet.false_match_per_window(tol):.2g} |")
+    return "\n".join(lines)
+
+
+def plot_address_miss(parameters, path):
+    plt, figure, axes = new_figure()
+    styles = ["-", "--", "-.", ":"]
+    for corner, p in parameters.items():
+        for tol in wur_packet.TOLERANCES:
+            misses = [max(wur_packet.worst_legal_miss(p, power, tol), 1e-12) for power in MISS_POWERS]
+            axes.semilogy(MISS_POWERS, misses, color=COLOURS[corner], linestyle=styles[tol],
+                          label=f"{corner}, tol {tol}")
+    axes.set_ylim(1e-12, 2)
+    axes.set_xlabel("input power available from 50 ohm (dBm)")
+    axes.set_ylabel("address miss, worst legal address (model)")
+    axes.legend(fontsize=6, ncol=3, loc="lower left")
+    save(plt, figure, path)
 
 
 def pending_list(path):
@@ -288,6 +356,7 @@ def write(values_path, core_values_path, out):
     plot_detector(parameters, plots / "detector_level.png")
     plot_error_rate(parameters, plots / "bit_error_rate.png", wur_model.BENCH_CODE)
     plot_threshold(parameters, plots / "threshold.png")
+    plot_address_miss(parameters, plots / "address_miss.png")
 
     values_name = Path(values_path).name
     core_name = Path(core_values_path).name
@@ -367,6 +436,56 @@ chain runs on transistors, and its rows are in the results above.
 ![Threshold against code](plots/threshold.png)
 
 Dots mark the bench figures that the model curves start from.
+
+## Address correlator
+
+The correlator (`wur_correlator`) sits on `vdd_seq` beside the sequencer. From `valid` on it
+takes the comparator's decision once a clock into a register of 62 decisions. Bit k of the
+address counts as right only when decisions 4k and 4k+1, 1 us apart inside the 4 us bit, both
+equal it, because a decision just after a falling edge can still read the bit before. `match`
+rises when `tol` or fewer of the 16 bits are wrong, once 62 decisions have been taken since
+`valid`.
+
+{CORRELATOR_PORTS}
+
+{CORRELATOR_TIMING}
+
+### Rules of use
+
+- An address is legal at a given `tol` when it holds at least 2 `tol` + 3 transitions between
+  neighbouring bits. A carrier that starts, stops or bursts has two transitions and a wrong bit
+  moves the count by two at most, so `match` stays low for any other address.
+- The reset stores whatever the detector sees, so a window misses if a carrier bit of any copy
+  covers `rst1` or `rst2` (10 and 11 us after `en`).
+- A transmitter repeats its address with a fixed copy period P. From one window to the next the
+  copies move by 200 us mod P against the window, so a period that leaves few such steps
+  (100 us, or 80 us with its 40 us step) keeps some transmitter phases out of every window. A
+  76 us period (12 us of silence between copies) steps by 48 us and visits every 4 us of phase
+  within 19 windows, so every phase wakes. Its worst case is 11 windows when the last four bits
+  of the address are ones, whose carrier covers the reset for every start later than 8 us after
+  `valid`, and 5 windows when they are zeros.
+
+The windows to wake below come from the model (`model/wur_packet.py`) over the transmitter's phase
+in 0.1 us steps, with the copies repeated without end. They follow from the timing alone and take
+no block figure.
+
+{wake_table()}
+
+### Rates
+
+The rates come from the model with each corner's block figures from `{values_name}`, at code 8,
+mean offset and the drift bound against both margins. Band noise is drawn at each decision, and
+the noise frozen at `rst2` (stage 1's output and stage 2's kT/C, estimates) once a window. A miss
+is more than `tol` wrong bits, for the worse of the two legal extremes at that `tol` (the most ones
+and the most zeros that a legal address can hold). The false-match rate is the chance of a
+`match` in a window on random OOK traffic, taken as about 6.5 independent alignments of 16
+random bits a window.
+
+{rates_table(parameters)}
+
+![Address miss against input power](plots/address_miss.png)
+
+Line styles mark `tol` 0 (solid) to 3 (dotted), colours the corner.
 
 ## Open items
 

@@ -152,8 +152,12 @@ def sensitivity_dbm(p, target=1e-3, offset_sigmas=0.0, start_dbm=-30.0, stop_dbm
     else:
         raise ValueError(f"bit error rate stays at or below {target:g} down to {stop_dbm:g} dBm")
 
-    # BISECTION
-    for _ in range(30):
+    return bisect(passes, good, bad)
+
+
+def bisect(passes, good, bad, steps=30):
+    """Narrows a power that passes and one that fails down to the boundary; returns the passing end."""
+    for _ in range(steps):
         middle = 0.5 * (good + bad)
         if passes(middle):
             good = middle

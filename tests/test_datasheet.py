@@ -112,3 +112,51 @@ def test_every_bench_of_the_configuration_has_a_netlist_class():
     config = datasheet.load_config(datasheet.CONFIG)
     benches = {row["figure"].split(".")[0] for row in config["spec"]}
     assert benches <= set(datasheet.NETLIST)
+
+
+# CORRELATOR
+def known_parameters():
+    table, _ = values.read(CASES / "values.csv")
+    return {corner: datasheet.corner_parameters(table, corner) for corner in datasheet.CORNERS}
+
+
+def test_rates_table_of_known_table():
+    lines = datasheet.rates_table(known_parameters()).splitlines()
+    assert len(lines) == 6 and lines[0].count("|") == 9
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    assert [row[0] for row in rows] == ["0", "1", "2", "3"]
+    assert float(rows[0][-1]) == pytest.approx(9.9e-5) and float(rows[3][-1]) == pytest.approx(0.067)
+    assert all(cell == "below 1e-15" for row in rows for cell in row[1:4])
+    for row in rows:
+        powers = [float(cell) for cell in row[4:7]]
+        assert all(-50 < power < -42 for power in powers)
+    # more tolerance, less power for the same miss
+    assert float(rows[3][4]) < float(rows[0][4])
+
+
+def test_wake_table_names_the_periods_that_never_wake():
+    lines = datasheet.wake_table().splitlines()
+    assert "| 76 us | 0xA5A0 | 5 | 2.4 | 0% |" in lines
+    assert "| 76 us | 0x5A5F | 11 | 5.4 | 0% |" in lines
+    assert "| 100 us | 0xA5A0 | never | never | 78% |" in lines
+
+
+def test_probability_text():
+    assert datasheet.probability_text(1e-16) == "below 1e-15"
+    assert datasheet.probability_text(0.0123) == "0.012"
+
+
+def test_address_miss_plot_is_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "MISS_POWERS", [-48.0, -46.0, -44.0])
+    path = tmp_path / "address_miss.png"
+    datasheet.plot_address_miss(known_parameters(), path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_model_table_has_the_zero_margin():
+    table = datasheet.model_table(known_parameters())
+    row = next(line for line in table.splitlines() if line.startswith("| Margin of a '0'"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")][1:]
+    p = known_parameters()["typ"]
+    assert float(cells[0]) == pytest.approx(p.threshold_trip_mv - (1 - p.settled) * p.detector_level_mv - p.drift_mv,
+                                            abs=1e-3)

@@ -217,3 +217,37 @@ def test_predict_refuses_bad_input():
 def test_predict_fails_on_missing_runs():
     result = predict("--pin", "-44", "--corner", "typ", "--runs", str(CASES / "runs"))
     assert result.returncode == 1 and "run.log" in result.stderr
+
+
+# PACKET FIGURES
+def test_predict_packet_from_known_runs():
+    import wur_packet
+    result = predict("--pin", "-47", "--corner", "slow", "--runs", str(CASES / "runs"), "--address", "0x5A5F")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    p = Parameters(detector_level_mv=10.0, threshold_trip_mv=1.7, gain=100.0, bandwidth_khz=500.0,
+                   noise_band_uv=40.0, noise_frozen_uv=30.0, noise_ktc2_uv=0.0, offset_mean_mv=0.1, drift_mv=-0.05)
+    misses = wur_packet.misses(p, -47, wur_packet.ones_of(0x5A5F))
+    assert float(lines["address_miss_tol0"]) == pytest.approx(misses[0], rel=2e-3)
+    assert float(lines["address_miss_tol3"]) == pytest.approx(misses[3], rel=2e-3)
+    assert lines["false_match_tol0"] == "9.92e-05" and lines["false_match_tol3"] == "0.0671"
+    assert lines["legal_tol3"] == "1"
+    assert lines["wake_worst_windows"] == "11" and lines["wake_never_share"] == "0"
+
+
+def test_predict_packet_from_a_value_table():
+    values = ROOT / "tests" / "cases" / "datasheet" / "values.csv"
+    result = predict("--pin", "-40", "--corner", "typ", "--values", str(values), "--period", "100")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert lines["address_miss_tol0"] == "below 1e-15"
+    assert lines["wake_worst_windows"] == "inf" and lines["wake_never_share"] == "0.78"
+
+
+def test_predict_packet_refuses_bad_input():
+    for args in (["--address", "0x1FFFF"], ["--address", "five"], ["--period", "60"],
+                 ["--values", "doc/values/devwakereceiver.csv"]):
+        result = predict("--pin", "-44", "--corner", "slow", "--runs", str(CASES / "runs"), *args)
+        assert result.returncode == 2, args
+    result = predict("--pin", "-44", "--corner", "slow", "--values", str(CASES / "none.csv"))
+    assert result.returncode == 1 and "none.csv" in result.stderr

@@ -1,6 +1,8 @@
-wur single-bit trip run: wake from power-down, then one bit of carrier from valid
-
-.param ten=2u code=8 emf=6.325m
+* BIT POWER
+* pin_dbm comes from the deck that includes this body; emf is the peak EMF of 50 ohm
+.param ten=2u code=8
+.param emf={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
+.csparam pin_read={pin_dbm}
 .csparam t_stop=18.02u
 .option method=trap reltol=1e-4 klu
 .include $ROOT/benches/receiver.inc
@@ -75,6 +77,5 @@ if read and (valid_on gt 0.5) and (t_last ge 18.015u)
   echo "out1_swing_mv = $&out1_swing_mv"
   echo "dout_bit = $&dout_bit"
 end
+echo "pin_dbm = $&pin_read"
 .endc
-
-.end

@@ -56,18 +56,28 @@ rows are in the datasheet, and the crossings in Corner crossings.
 The model's trip power comes from the block benches at the same corner, and the transistors'
 from single-bit chain runs at -40 and -46 dBm, interpolated by square law. Those runs are held
 to the level of the detector driving the amplifier in hold (`trip_detector_level`), because the
-detector bench's own 2 pF load reads about 6% higher.
+detector bench's own 2 pF load reads about 6% higher. Both runs must decide '1'
+(`trip_decision_high`, `trip_decision_low`), since code 8 trips 1 to 2 dB below -46 dBm on
+transistors at typ and slow. The model's margin of a '0' after a '1' at -40 dBm and code 8
+must hold the 1 mV that the offset and noise shares take (`model_zero_margin`, at slow and
+85 C, where the model bench runs its block benches alone in 1.5 to 2.5 minutes). The stretch
+sensitivity search runs after these figures are printed, and a search that fails voids none of
+them. The model's packet figures (address miss, false matches and windows to wake) are in the
+datasheet's Address correlator section and in `make predict`.
 
 The drawn core alone is signed off by `signoff run signoff/wur_fgamp.toml` (kind analog): zero
 DRC errors, an LVS match of 137 devices and 15 ports, and 28,593 um2. Its planted fault (a trim bus on the wrong floating gate) fails LVS.
 
 ![Drawn amplifier core](doc/wur_fgamp_layout.png)
 
-Four faults are planted, each a patch that signoff applies to a copy, and each is caught in the
-CI run: the supply header driven by the wrong polarity (fails `powerdown_current`), the trim
-mirror at half its width (fails `threshold_step`, a block row), the trim bus drawn
-onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (fails
-`sequencer_bench`).
+Four faults are planted, each a patch that signoff applies to a copy: the supply header driven
+by the wrong polarity (fails `powerdown_current`), the trim mirror at half its width, the trim
+bus drawn onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (fails
+`sequencer_bench`). The trim mirror fault is the one that moves a figure of the model. It
+halves the code-8 threshold, so at slow and 85 C the model's trip power falls from -45.86 to
+-48.69 dBm and its margin of a '0' from 1.69 to 0.87 mV, which fails `model_zero_margin` (at
+least 1 mV). Those figures come from `signoff sim` of the `model` bench on a patched copy; the
+other three faults were caught in the CI run.
 
 `make chain-long` and `make sequencer-wake` run long records outside CI from
 `long/devwakereceiver.toml`, which includes the models configuration. `make chain-long`
@@ -112,6 +122,7 @@ path in every deck; `make rtl` stops in such a checkout. The test command is `ma
 | `make check` | builds the sequencer image, the kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
 | `make rtl`, `make synth` | the Icarus image for d_cosim and the kit-cell netlist |
 | `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |
+| `make predict-packet PIN=-44 CORNER=slow` | the same figures from `doc/values/devwakereceiver.csv` without simulating; both take `ADDRESS=0x5A5F` and `PERIOD=76` for the packet figures (address miss at each `tol`, false matches, windows to wake) |
 | `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate (needs `FLOW_HOME`; about 70 s on two threads) |
 | `make values` | copies the value tables of the last `make check` into `doc/values/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/` from `doc/values/` and the model (needs matplotlib) |

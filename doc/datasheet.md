@@ -175,6 +175,7 @@ chain runs on transistors, and its rows are in the results above.
 | Noise sigma, estimate (uV) | 67.1 | 57.9 | 76.4 |
 | Settled share at the bit centre | 0.99876 | 0.99884 | 0.99900 |
 | Trip power at code 8 (dBm) | -46.83 | -47.58 | -46.38 |
+| Margin of a '0' after a '1' at -40 dBm, code 8 (mV) | 1.438 | 1.523 | 1.331 |
 | Bit error rate at -40 dBm, code 8 | below 1e-15 | below 1e-15 | below 1e-15 |
 | Sensitivity at 1e-3, code nearest half the signal (dBm) | -50.05 | -51.07 | -48.36 |
 
@@ -185,6 +186,76 @@ chain runs on transistors, and its rows are in the results above.
 ![Threshold against code](plots/threshold.png)
 
 Dots mark the bench figures that the model curves start from.
+
+## Address correlator
+
+The correlator (`wur_correlator`) sits on `vdd_seq` beside the sequencer. From `valid` on it
+takes the comparator's decision once a clock into a register of 62 decisions. Bit k of the
+address counts as right only when decisions 4k and 4k+1, 1 us apart inside the 4 us bit, both
+equal it, because a decision just after a falling edge can still read the bit before. `match`
+rises when `tol` or fewer of the 16 bits are wrong, once 62 decisions have been taken since
+`valid`.
+
+| Port | Direction | Description |
+|---|---|---|
+| `addr[15:0]` | input | address of the node, `addr[15]` sent first; static while `en` is high |
+| `tol[1:0]` | input | number of bits that may be wrong, 0 to 3 |
+| `match` | output | rises when the last 16 bits match `addr` within `tol`, and stays high until `en` falls |
+
+| Event | Time |
+|---|---|
+| first decision taken | at `valid`, 14 us after `en` |
+| earliest `match` | once 62 decisions have been taken since `valid` |
+| latest start of an address that the window sees | 22 us after `valid` (86 us of decisions less 64 us of address) |
+| `match` after the sample that completes the address | within two clocks |
+
+### Rules of use
+
+- An address is legal at a given `tol` when it holds at least 2 `tol` + 3 transitions between
+  neighbouring bits. A carrier that starts, stops or bursts has two transitions and a wrong bit
+  moves the count by two at most, so `match` stays low for any other address.
+- The reset stores whatever the detector sees, so a window misses if a carrier bit of any copy
+  covers `rst1` or `rst2` (10 and 11 us after `en`).
+- A transmitter repeats its address with a fixed copy period P. From one window to the next the
+  copies move by 200 us mod P against the window, so a period that leaves few such steps
+  (100 us, or 80 us with its 40 us step) keeps some transmitter phases out of every window. A
+  76 us period (12 us of silence between copies) steps by 48 us and visits every 4 us of phase
+  within 19 windows, so every phase wakes. Its worst case is 11 windows when the last four bits
+  of the address are ones, whose carrier covers the reset for every start later than 8 us after
+  `valid`, and 5 windows when they are zeros.
+
+The windows to wake below come from the model (`model/wur_packet.py`) over the transmitter's phase
+in 0.1 us steps, with the copies repeated without end. They follow from the timing alone and take
+no block figure.
+
+| Copy period | Address | Worst windows to wake | Mean windows to wake | Phases that never wake |
+|---|---|---|---|---|
+| 76 us | 0xA5A0 | 5 | 2.4 | 0% |
+| 76 us | 0x5A5F | 11 | 5.4 | 0% |
+| 80 us | 0xA5A0 | never | never | 45% |
+| 80 us | 0x5A5F | never | never | 70% |
+| 100 us | 0xA5A0 | never | never | 78% |
+
+### Rates
+
+The rates come from the model with each corner's block figures from `devwakereceiver.csv`, at code 8,
+mean offset and the drift bound against both margins. Band noise is drawn at each decision, and
+the noise frozen at `rst2` (stage 1's output and stage 2's kT/C, estimates) once a window. A miss
+is more than `tol` wrong bits, for the worse of the two legal extremes at that `tol` (the most ones
+and the most zeros that a legal address can hold). The false-match rate is the chance of a
+`match` in a window on random OOK traffic, taken as about 6.5 independent alignments of 16
+random bits a window.
+
+| `tol` | Miss at -40 dBm, typ | Miss at -40 dBm, slow | Miss at -40 dBm, fast | Power for a 1e-3 miss, typ (dBm) | Power for a 1e-3 miss, slow (dBm) | Power for a 1e-3 miss, fast (dBm) | False matches a window |
+|---|---|---|---|---|---|---|---|
+| 0 | below 1e-15 | below 1e-15 | below 1e-15 | -45.79 | -46.66 | -45.20 | 9.9e-05 |
+| 1 | below 1e-15 | below 1e-15 | below 1e-15 | -45.86 | -46.72 | -45.28 | 0.0017 |
+| 2 | below 1e-15 | below 1e-15 | below 1e-15 | -45.90 | -46.75 | -45.33 | 0.014 |
+| 3 | below 1e-15 | below 1e-15 | below 1e-15 | -45.93 | -46.78 | -45.36 | 0.067 |
+
+![Address miss against input power](plots/address_miss.png)
+
+Line styles mark `tol` 0 (solid) to 3 (dotted), colours the corner.
 
 ## Open items
 
