@@ -8,7 +8,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_RTL := rtl/wur_sequencer.sv
 COSIM_RTL := $(SEQUENCER_RTL) rtl/wur_sequencer_cosim.sv
 
-.PHONY: all chain chain-long sequencer-wake mismatch check test rtl synth layout extract predict datasheet clean
+.PHONY: all chain chain-long sequencer-wake step-response mismatch check test rtl synth layout extract predict datasheet clean
 
 all: rtl synth
 
@@ -41,6 +41,15 @@ sequencer-wake: synth
 	$(need_corner)
 	$(call need_tool,signoff)
 	signoff sim $(LONG_CONFIG) sequencer_wake --corner $(CORNER) --out build/signoff/sequencer-wake-$(CORNER)
+
+# The correlator bench reads tests/cases/step_response_$(CORNER).csv, which this rewrites.
+STEP_RUN = build/signoff/step-response-$(CORNER)
+step-response: rtl layout
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(LONG_CONFIG) step_response --corner $(CORNER) --out $(STEP_RUN)
+	python3 benches/correlator/record_response.py $(STEP_RUN)/spec/step_response/$(CORNER)/step_response.dat \
+		tests/cases/step_response_$(CORNER).csv --corner $(CORNER) --netlist extracted
 
 mismatch: rtl layout
 	$(need_corner)
