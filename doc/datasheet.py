@@ -34,6 +34,7 @@ NETLIST = {
     "seqsupply": "schematic",
     "model": "model",
     "sequencer": "RTL",
+    "correlator": "RTL, on recorded step responses of the extracted core",
     "flow": "routed layout",
 }
 

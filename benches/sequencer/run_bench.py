@@ -9,17 +9,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "wur_sequencer.sv"
+LOGIC_RTL = [RTL, ROOT / "rtl" / "wur_correlator.sv", ROOT / "rtl" / "wur_logic.sv"]
 RESET_TB = HERE / "wur_sequencer_reset_tb.sv"
 
 sys.dont_write_bytecode = True
+sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
+import logic_bench  # noqa: E402
+from logic_bench import BenchError  # noqa: E402
 from scenarios import NAMES  # noqa: E402
 
 RESET_LINE = re.compile(r"^(reset_checks|unknown_outputs) = (-?\d+)$")
-
-
-class BenchError(Exception):
-    pass
 
 
 # READING
@@ -74,7 +74,7 @@ def run_reset(out):
     log = out / "reset_tb.log"
     with open(log, "w") as handle:
         for command in (["iverilog", "-g2012", "-Wall", "-s", "wur_sequencer_reset_tb",
-                         "-o", str(image), str(RTL), str(RESET_TB)],
+                         "-o", str(image), *map(str, LOGIC_RTL), str(RESET_TB)],
                         ["vvp", "-n", str(image)]):
             done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=out)
             if done.returncode != 0:
@@ -83,29 +83,9 @@ def run_reset(out):
 
 
 def run_cocotb(out):
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise BenchError(f"cocotb is not installed for {sys.executable}") from error
-
-    build = out / "cocotb"
     results = out / "sequence_results.txt"
     results.unlink(missing_ok=True)
-
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=[RTL], hdl_toplevel="wur_sequencer", build_dir=build,
-                     build_args=["-Wall"], always=True, log_file=out / "cocotb_build.log")
-    except subprocess.CalledProcessError as error:
-        raise BenchError(f"iverilog exited with {error.returncode}, see cocotb_build.log") from error
-    try:
-        runner.test(test_module="test_wur_sequencer", hdl_toplevel="wur_sequencer",
-                    build_dir=build, test_dir=build, results_xml=str(build / "results.xml"),
-                    extra_env={"SEQUENCER_RESULTS": str(results),
-                               "PYTHONDONTWRITEBYTECODE": "1"},
-                    seed=1, log_file=out / "cocotb.log")
-    except SystemExit as stop:
-        raise BenchError(f"cocotb simulation exited with {stop.code}, see cocotb.log") from stop
+    logic_bench.run_cocotb(out, [RTL], "wur_sequencer", "test_wur_sequencer", {"SEQUENCER_RESULTS": str(results)})
     return read_results(results, NAMES)
 
 

@@ -5,18 +5,11 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
 
+from logic_bench import level
 from scenarios import SCENARIOS
 from sequence_model import OUTPUTS, PERIOD_NS, Waveform
 
 LOGGED_MISMATCHES = 10      # a scenario
-
-
-def level(handle):
-    """Integer value of a port, or None while any bit is X or Z."""
-    text = str(handle.value).lower()
-    if not text or any(bit not in "01" for bit in text):
-        return None
-    return int(text, 2)
 
 
 async def run(dut, scenario, log):
