@@ -8,7 +8,7 @@ STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_RTL := rtl/wur_sequencer.sv rtl/wur_correlator.sv rtl/wur_logic.sv
 COSIM_RTL := $(LOGIC_RTL) rtl/wur_logic_cosim.sv
 
-.PHONY: all chain chain-long sequencer-wake step-response mismatch check test rtl synth layout extract predict predict-packet datasheet clean
+.PHONY: all chain address chain-long sequencer-wake step-response mismatch check test rtl synth layout extract predict predict-packet datasheet clean
 
 all: rtl synth
 
@@ -29,6 +29,11 @@ chain: rtl layout
 	$(need_corner)
 	$(call need_tool,signoff)
 	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+address: rtl layout
+	$(need_corner)
+	$(call need_tool,signoff)
+	signoff sim $(CONFIG) chain_address --corner $(CORNER)
 
 # LONG RECORDS
 # Outside CI, from a configuration that includes the models one; results go into the README.

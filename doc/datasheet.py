@@ -459,6 +459,17 @@ rises when `tol` or fewer of the 16 bits are wrong, once 62 decisions have been 
   moves the count by two at most, so `match` stays low for any other address.
 - The reset stores whatever the detector sees, so a window misses if a carrier bit of any copy
   covers `rst1` or `rst2` (10 and 11 us after `en`).
+- The correlator has no frame mark, so it also compares the windows that span two copies of
+  another node's address with the silence between them. An address must differ in more than
+  `tol` bits from every such window of every other node's copies.
+- `match` changes on falling clock edges and clears within nanoseconds of `en` falling. The chip
+  must sample it while `en` is high, at the latest on the next rising clock edge, or keep `en`
+  high once it has risen.
+- The pairs stay inside their bits only while the transmitter's bit clock and `clk` agree to
+  about 2%. Over the 64 us of an address the pairs then move by at most 1.3 us, which leaves one
+  clock of the bit's settled part for them (a hand calculation from the recorded step responses).
+- Each accepted error raises the false-match rate about tenfold (Rates), so `tol` 0 or 1 suits
+  most networks.
 - A transmitter repeats its address with a fixed copy period P. From one window to the next the
   copies move by 200 us mod P against the window, so a period that leaves few such steps
   (100 us, or 80 us with its 40 us step) keeps some transmitter phases out of every window. A

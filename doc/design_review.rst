@@ -422,3 +422,179 @@ again, with drift runs at fast in a copy on the schematic and the extracted core
      - ``tests/test_chain_bench.py``; ``chain --corner typ --at emf=0.00317`` printed
        2.042 mV against 7.85 mV at -40 dBm (Design notes, Parameters given to the chain
        bench).
+
+Findings on the address correlator plan
+---------------------------------------
+
+Before the correlator was built, its plan, the leakage budget and the drawn blocks were read by
+hand calculation with no simulation. The figures in these failing cases are that reviewer's
+hand calculations; the covering runs give the built figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A decision taken 0.07 to 0.55 us after a falling bit edge reads the OR of two bits, so
+       node 0x0F0F at ``tol`` 0 reads 0x0E0F, sent with its edges 0.3 us before clock edges, as
+       its own address.
+     - Hidden failure
+     - A bit counts only when decisions 4k and 4k+1, 1 us apart, both equal it, over a window
+       of 62 decisions (69 flip-flops). The recorded step responses cross zero 95 to 125 ns
+       after the carrier starts and 316 to 355 ns after it stops (extracted core, typ, slow and
+       fast), so the fall is faster than the plan's estimate.
+     - ``correlator_bench`` (``correlator``, 27 cases at 10 edge phases on the recorded step
+       responses of each corner, 0x0E0F sent to 0x0F0F among them) and ``correlator_flops``;
+       the planted single-decision compare fails it with 167 failures.
+   * - E2
+     - After silence, a carrier that starts 60 to 85 us after ``valid`` matches 0x0001 at
+       ``tol`` 0, and a steady carrier switched on 32 to 53 us after ``valid`` matches 0x00FF.
+     - Hidden failure
+     - An address is legal only with at least 2 ``tol`` + 3 transitions, and ``match`` stays
+       low for any other. The datasheet gives the rule and the false-match rate a window
+       from the model.
+     - ``correlator_bench``: a carrier that starts, stops or bursts mid-window, a steady
+       carrier, and one illegal address at each ``tol``; ``tests/test_model_packet.py``.
+   * - E3
+     - With an 80 us copy period the windows see two copy phases only, and 34 to 52 us of the
+       80 us of transmitter phase never wake the node; with 100 us, 77% never do.
+     - Hidden failure
+     - The datasheet names a copy period of 76 us, and the model gives the worst and mean
+       windows to wake over the transmitter's phase with the reset's carrier-free condition.
+     - ``tests/test_model_packet.py``: 100 us and 80 us leave phases that never wake (78%, and
+       45% or 70% by the address's last bits); 76 us wakes every phase within the
+       hand-worked bound of 11 windows.
+   * - E4
+     - The correlator's clock edges draw about 0.6 pC from the sequencer's 1.35 pF rail, a dip
+       of 0.3 to 0.45 V on the outputs into the analog blocks.
+     - Hidden failure
+     - RAIL_FIX
+     - RAIL_COVER
+   * - E5
+     - An address run on transistors takes 22 minutes a corner with a dense address, and the
+       flow covered the sequencer alone.
+     - Blocks a row of the check
+     - ``chain_address`` sends the sparse legal address 0x8002 (8 us of carrier) through the
+       correlator in d_cosim at every corner; the stock flow takes the sequencer and the
+       correlator together; the reset test runs on the logic top, ``match`` included.
+     - ``address_match``, ``address_wakeup``, ``address_bit_errors`` and
+       ``address_match_time`` at every corner; ``flow_violations`` and the four slack rows;
+       ``sequencer_reset``.
+   * - D4
+     - ``chain`` sends a carrier-free '0' first, so its wake-up row cannot fail for a slow
+       signal path: the first '1' is decided 19 to 20 us after ``en``.
+     - The wake-up row cannot fail
+     - ``chain_address`` starts its address with a '1' 0.37 us after ``valid``, and its
+       wake-up counts to the first decision after which every judged decision is right.
+     - ``address_wakeup`` at every corner, beside ``wakeup_time``.
+   * - D9
+     - The stretch sensitivity search ran in the same try as the trip comparison, so its
+       failure voided ``model_agreement``; no figure of the model had a row that a circuit
+       fault moves; the trip decisions had no row; the model bench edited ``.param`` lines
+       by pattern.
+     - Weak checks
+     - The search runs after the binding figures print, and its failure leaves them; the
+       trip decks are decks of their own at -40 and -46 dBm, written by the chain bench's
+       writer after the header and netlist; the model's zero margin has a row, and the
+       half-width trim mirror fault is declared against it.
+     - ``trip_decision_high`` and ``trip_decision_low`` at typ and slow;
+       ``model_zero_margin`` (slow, 85 C), which the trim mirror fault fails;
+       ``tests/test_model_trip.py``, in which a failed search leaves the binding figures.
+   * - D10
+     - ``flow/slack.tcl`` read one SPEF for the slow and the fast Liberty, and fast hold slack
+       was 0.102 ns, about the flow's own hold margin.
+     - Hold at fast not timed with its own wires
+     - Each corner is extracted again with the kit's own OpenRCX rules (max at slow, min at
+       fast) and with the stock flow's rules, and the worse slack stands. The kit's min and
+       max rules give heavier wires than the stock flow's rules on short nets, so fast hold
+       comes from the stock flow's extraction. The slacks are OpenSTA's
+       ``report_worst_slack``.
+     - The four slack rows of ``flow``; ``tests/test_flow_read.py``.
+
+Findings on the correlator as built
+-----------------------------------
+
+The plan as it was to be built (one logic top on ``vdd_seq``, falling-edge sampling through one
+clock inverter, a decoupled rail) was read by one reviewer who had no part in it, given only the
+specification and that plan, by hand calculation from the kit's Liberty and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A window can complete an address only if it starts 0 to 22 us after ``valid``, so a
+       node that hears its address back to back every 64 us is found in about 40% of windows.
+     - Hidden failure
+     - No change: the window length is the specification's. The datasheet states the start
+       range, and the model's windows to wake over the transmitter's phase include it.
+     - ``tests/test_model_packet.py`` (a copy seen from ``valid`` to 22 us after it; windows
+       to wake at 76, 80 and 100 us).
+   * - G2
+     - The plan's words could read as comparing the oldest pair with ``addr[0]``, and a
+       palindromic test address would hide a reversed order.
+     - Hidden failure
+     - The RTL compares the oldest pair with ``addr[15]``, the first bit sent. The bench's
+       addresses are not palindromes (0x0F0F, 0x3C6F, 0x36C3, 0x3CB5, 0xB2D3).
+     - ``correlator_bench``; ``address_match`` with 0x8002 on transistors.
+   * - G3
+     - With no frame mark, a stream of another node's copies holds every rotation of its
+       address, so 0x96A5 is found in repeated 0x2D4B.
+     - Hidden failure (false wake-up)
+     - A rule of use in the datasheet: an address must differ in more than ``tol`` bits from
+       every window that spans two copies of another node's address.
+     - Reading. No bench checks a network's address plan.
+   * - G4
+     - From the kit's Liberty at slow, about 2.2 pC is drawn at a falling clock edge with
+       ``dout`` toggling 1010 (every shift flop toggles) and about 1.2 pC at a rising one, so
+       12 pF dips about 180 mV and 50 mV needs about 45 pF.
+     - Blocks the rail row as sized
+     - CHARGE_FIX
+     - CHARGE_COVER
+   * - G5
+     - The decoupling capacitor's charge is drawn at every wake and dumped at every
+       power-down, and neither the active-current row nor the power-down row sees it.
+     - Hidden failure
+     - WAKE_FIX
+     - WAKE_COVER
+   * - G6
+     - A rail dip moves the clock inverter's threshold, so a slow ``clk`` edge could clock
+       the 69 flops twice.
+     - Hidden failure with real edges
+     - CLOCK_FIX
+     - CLOCK_COVER
+   * - G7
+     - ``comp_en`` rises after the 14 us edge, so the sample at 14.5 us could be the latch's
+       state from before the enable.
+     - Costs a bit or a microsecond
+     - None needed: the comparator's clock input is a NAND with ``comp_en``, which fires
+       when ``comp_en`` rises in the clock's high phase, so the sample at 14.5 us is a
+       decision taken at 14 us (read from ``ip/wur_comparator.sp``).
+     - Reading. ``address_match_time`` cannot tell the two apart, because the first sample
+       reads '0' either way with the address starting 0.37 us after ``valid``.
+   * - G8
+     - ``match`` set on the last falling edge before ``en`` falls lasts only until ``en``
+       falls, a runt pulse the chip can miss.
+     - Hidden failure for a user
+     - No change to the pin's behaviour, which the specification sets. The datasheet tells
+       the chip to sample ``match`` while ``en`` is high, at the latest on the next rising
+       clock edge, or to keep ``en`` high once it has risen.
+     - Reading.
+   * - G9
+     - At ``tol`` 3 about 7% of windows on random traffic match, and pairs drift out of their
+       bits if the transmitter's bit clock and ``clk`` differ by a few percent.
+     - Costs margin
+     - The datasheet gives the false-match rate at each ``tol`` from the model, advises
+       ``tol`` 0 or 1, and states that the clocks must agree to about 2%.
+     - ``tests/test_model_packet.py`` (false-match rates); the clock rule is a hand
+       calculation, with no bench.

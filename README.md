@@ -8,13 +8,16 @@ floating gates are reset to their switching points at every wake-up, which cance
 4-bit capacitor array on the replica side sets the threshold in 0.2 mV steps, and a StrongARM
 comparator decides at 1 MHz. A small SystemVerilog sequencer orders the wake-up from its own
 switched rail, and every output that it drives into the analog blocks (the resets are active
-low) rests at 0 V while it is reset or unpowered.
+low) rests at 0 V while it is reset or unpowered. Beside it on that rail, a 16-bit address
+correlator compares the decisions with the node's address (`addr`, within `tol` wrong bits) and
+raises `match`, so only the node's own address wakes the main radio.
 
 ```
  rf 50R --L (Q=15)--+-- rf_in --[wur_detector]-- det_p/det_n --[wur_fgamp + wur_trim]-- amp_p/amp_n --[wur_comparator]-- dout
                  C_pad                ^                                ^                                    ^
  iref --[wur_bias]---------------------+--------------------------------+                                  clk
  en --[wur_seqsupply]-- vdd_seq, en_seq --[wur_sequencer]-- bias_en, rst1_n, rst2_n, trim[3:0], comp_en, valid
+ dout, valid, addr[15:0], tol[1:0] --[wur_correlator]-- match              (both in wur_logic, on vdd_seq)
 ```
 
 ## Results
@@ -70,14 +73,15 @@ DRC errors, an LVS match of 137 devices and 15 ports, and 28,593 um2. Its plante
 
 ![Drawn amplifier core](doc/wur_fgamp_layout.png)
 
-Four faults are planted, each a patch that signoff applies to a copy: the supply header driven
+Five faults are planted, each a patch that signoff applies to a copy: the supply header driven
 by the wrong polarity (fails `powerdown_current`), the trim mirror at half its width, the trim
-bus drawn onto the wrong floating gate (fails LVS), and `valid` a cycle early in the RTL (fails
-`sequencer_bench`). The trim mirror fault is the one that moves a figure of the model. It
+bus drawn onto the wrong floating gate (fails LVS), `valid` a cycle early in the RTL (fails
+`sequencer_bench`), and a correlator that reads each address bit from one decision instead of
+two (fails `correlator_bench`). The trim mirror fault is the one that moves a figure of the model. It
 halves the code-8 threshold, so at slow and 85 C the model's trip power falls from -45.86 to
 -48.69 dBm and its margin of a '0' from 1.69 to 0.87 mV, which fails `model_zero_margin` (at
 least 1 mV). Those figures come from `signoff sim` of the `model` bench on a patched copy; the
-other three faults were caught in the CI run.
+other four faults were caught in the CI run.
 
 `make chain-long` and `make sequencer-wake` run long records outside CI from
 `long/devwakereceiver.toml`, which includes the models configuration. `make chain-long`
@@ -113,17 +117,19 @@ path in every deck; `make rtl` stops in such a checkout. The test command is `ma
 | Target | Job |
 |---|---|
 | `make chain CORNER=typ` | chain at one corner (typ, slow or fast) |
+| `make address CORNER=typ` | the chain receiving its own address 0x8002 through the correlator at one corner (`chain_address`) |
 | `make chain-long CORNER=typ` | chain with 16 bits, outside CI |
+| `make step-response CORNER=typ` | records the amplifier's response to a carrier step into `tests/cases/`, which the correlator bench reads, outside CI |
 | `make sequencer-wake CORNER=typ` | the kit-cell sequencer clocked on its switched rail, outside CI |
 | `make mismatch CORNER=typ` | 30 offset samples |
 | `make layout` | draws the amplifier core into `build/layout/wur_fgamp.gds` (`$PYTHON_EXE` with the klayout module) |
 | `make extract CORNER=typ` | extracts the core and reruns `offset` and `drift` on it at that corner |
 | `make crossings JOBS=4` | each block's shortest bench, the supply switch and power-down at the five corner crossings, outside CI, about 17 minutes on four processes |
-| `make check` | builds the sequencer image, the kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
-| `make rtl`, `make synth` | the Icarus image for d_cosim and the kit-cell netlist |
+| `make check` | builds the logic's image, its kit-cell netlist and the core's layout, runs the tests and `signoff run` on both configurations |
+| `make rtl`, `make synth` | the Icarus image of the logic (sequencer and correlator) for d_cosim, and its kit-cell netlist |
 | `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |
 | `make predict-packet PIN=-44 CORNER=slow` | the same figures from `doc/values/devwakereceiver.csv` without simulating; both take `ADDRESS=0x5A5F` and `PERIOD=76` for the packet figures (address miss at each `tol`, false matches, windows to wake) |
-| `make flow` | the sequencer through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate (needs `FLOW_HOME`; about 70 s on two threads) |
+| `make flow` | the logic (sequencer and correlator) through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate and extracted again with the kit's wire RC of that corner and with the stock flow's (needs `FLOW_HOME`; about FLOW_TIME on two threads) |
 | `make values` | copies the value tables of the last `make check` into `doc/values/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/` from `doc/values/` and the model (needs matplotlib) |
 
