@@ -129,7 +129,7 @@ path in every deck; `make rtl` stops in such a checkout. The test command is `ma
 | `make rtl`, `make synth` | the Icarus image of the logic (sequencer and correlator) for d_cosim, and its kit-cell netlist |
 | `make predict PIN=-44 CORNER=slow` | the model's bit error rate and trip power at that input, from fresh runs of the block benches at the corner (about 4 minutes) |
 | `make predict-packet PIN=-44 CORNER=slow` | the same figures from `doc/values/devwakereceiver.csv` without simulating; both take `ADDRESS=0x5A5F` and `PERIOD=76` for the packet figures (address miss at each `tol`, false matches, windows to wake) |
-| `make flow` | the logic (sequencer and correlator) through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate and extracted again with the kit's wire RC of that corner and with the stock flow's (needs `FLOW_HOME`; about FLOW_TIME on two threads) |
+| `make flow` | the logic (sequencer and correlator) through the stock OpenROAD flow for ihp-sg13g2 in `build/flow`, then its route violations and worst setup and hold slack at the slow and fast Liberty corners, each timed alone with a 5% derate and extracted again with the kit's wire RC of that corner and with the stock flow's (needs `FLOW_HOME`; about 2 minutes on two threads) |
 | `make values` | copies the value tables of the last `make check` into `doc/values/` |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/plots/` from `doc/values/` and the model (needs matplotlib) |
 
