@@ -7,23 +7,27 @@ wur sequencer supply switch from power-down through one wake-up and back, code 8
 .include $ROOT/benches/address_pins.inc
 .include $ROOT/build/rtl/wur_logic_cells.sp
 
+* SUPPLIES
+* en, clk and the code pins run from vdd_drive, so i(vdd) is the switch's, the logic's and the
+* block inputs' own
 vdd vdd 0 {vdd}
+vdrive vdd_drive 0 {vdd}
 
 * TIMER
 * Kit inverters drive en and clk, so their sources are inverted. The first rising clock edge
 * comes 1 us after en rises, and the clock stops low before en falls.
 ven_src en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 {toff} 0 {toff+1n} {vdd})
-xen_drive en en_b vdd 0 sg13g2_inv_1
+xen_drive en en_b vdd_drive 0 sg13g2_inv_1
 vtick tick 0 pulse(0 1 {ten+1u-0.5n} 1n 1n 0.5u 1u)
 vgate gate 0 pwl(0 1 {toff-0.2u} 1 {toff-0.2u+1n} 0)
 bclk_src clk_b 0 v={vdd}*(1-v(tick)*v(gate))
-xclk_drive clk clk_b vdd 0 sg13g2_inv_1
+xclk_drive clk clk_b vdd_drive 0 sg13g2_inv_1
 
 * CODE PINS
-xcode0 code0 vdd 0 sg13g2_tielo
-xcode1 code1 vdd 0 sg13g2_tielo
-xcode2 code2 vdd 0 sg13g2_tielo
-xcode3 code3 vdd 0 sg13g2_tiehi
+xcode0 code0 vdd_drive 0 sg13g2_tielo
+xcode1 code1 vdd_drive 0 sg13g2_tielo
+xcode2 code2 vdd_drive 0 sg13g2_tielo
+xcode3 code3 vdd_drive 0 sg13g2_tiehi
 
 * SWITCH AND SEQUENCER
 xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
@@ -51,8 +55,8 @@ xload_comp_en comp_en_b comp_en vdd 0 sg13g2_inv_1
 xload_valid valid_b valid vdd 0 sg13g2_inv_1
 
 .control
-save en clk vdd_seq en_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
-tran 10n $&tstop
+save vdd#branch en clk vdd_seq en_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
+tran 10n $&tstop 0 50n     ; 50 ns between events; the edges set their own steps
 
 * Every figure needs the run's last point past its window, because a meas over a window
 * that the run never reached can read 0 without failing.
@@ -74,6 +78,19 @@ if (t_up gt 0) and (t_seq gt 0) and finished
   echo "vdd_seq_up_ns = $&vdd_seq_up_ns"
   echo "en_seq_ns = $&en_seq_ns"
   echo "reset_after_rail_ns = $&reset_after_rail_ns"
+end
+
+* WAKE CHARGE
+* drawn from vdd between en rising and the first clock edge: the rail, its decoupling, the reset
+* RC and the logic held in reset; averaged over the 200 us window period
+let q_wake = 1
+let t_first = t_edge - 10n
+meas tran q_wake integ vdd#branch from=$&ten to=$&t_first
+if (q_wake lt 0) and finished
+  let wake_charge_pc = -1e12*q_wake
+  let wake_average_na = wake_charge_pc*1e-12/200e-6*1e9
+  echo "wake_charge_pc = $&wake_charge_pc"
+  echo "wake_average_na = $&wake_average_na"
 end
 
 * OUTPUTS WHILE THE RAIL RISES

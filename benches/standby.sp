@@ -1,16 +1,18 @@
-wur power-down current after en falls: analog blocks, supply switch and kit-cell sequencer
+wur power-down current after en falls: analog blocks and reference
 
 .param toff=20.3u code=8 addr=0 tol=0
 .csparam toff={toff} supply={vdd}
 .option method=gear reltol=1e-4 klu
 .include $ROOT/benches/logic_cosim.inc
 .include $ROOT/benches/address_pins.inc
-.include $ROOT/build/rtl/wur_logic_cells.sp
 .include $ROOT/ip/wur_analog.sp
 
 * SUPPLIES
-* pin drivers and the reference on vdd_drive, so i(vdd) and i(viref) are the macro's own
+* pin drivers and the reference on vdd_drive, and the switch behind vswitch, so i(vdd) less
+* i(vswitch) and i(viref) are the analog blocks' own; the switch, with the kit cells on its rail,
+* is measured in standby_logic
 vdd vdd 0 {vdd}
+vswitch vdd vdd_switch 0
 vdrive vdd_drive 0 {vdd}
 
 * REFERENCE
@@ -37,7 +39,7 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 
 * MACRO
 rrf rf_in 0 50
-xsupply vdd 0 en vdd_seq en_seq wur_seqsupply
+xsupply vdd_switch 0 en vdd_seq en_seq wur_seqsupply
 xseq vdd_seq 0 clk en_seq code0 code1 code2 code3 dout
 + addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
 + bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid match wur_logic_cosim
@@ -49,33 +51,8 @@ cload dout 0 5f
 .include $ROOT/build/layout/wur_fgamp_wells.inc
 xwells xrx.xamp.st1 xrx.xamp.st2 xrx.xamp.str1 xrx.xamp.str2 vdd 0 wur_fgamp_wells
 
-* KIT-CELL SEQUENCER
-* On a switched rail these cells stop ngspice with a NaN node when they leave reset or are
-* clocked, so they start awake from .ic (count saturated at 12, every output high) with their
-* clock held low, and only their leakage and their reset at the fall of en are simulated.
-xcell_clock cell_clk vdd_drive vdd_drive 0 sg13g2_inv_1
-xcells vdd_seq 0 cell_clk en_seq code0 code1 code2 code3 0
-+ addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 addr8 addr9 addr10 addr11 addr12 addr13 addr14 addr15 tol0 tol1
-+ cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid cell_match
-+ wur_logic_cells
-.ic v(xcells.xsequencer_count_0.net5)=0 v(xcells.xsequencer_count_1.net5)=0
-.ic v(xcells.xsequencer_count_2.net5)={vdd} v(xcells.xsequencer_count_3.net5)={vdd}
-.ic v(xcells.xsequencer_en_meta.net5)={vdd} v(xcells.xbias_en.net5)={vdd}
-.ic v(xcells.xrst1_n.net5)={vdd} v(xcells.xrst2_n.net5)={vdd}
-.ic v(xcells.xsequencer_trim_step.net5)={vdd} v(xcells.xcomp_en.net5)={vdd}
-xdummy_bias_en dummy_bias_en cell_bias_en vdd_drive 0 sg13g2_inv_1
-xdummy_rst1 dummy_rst1 cell_rst1_n vdd_drive 0 sg13g2_inv_1
-xdummy_rst2 dummy_rst2 cell_rst2_n vdd_drive 0 sg13g2_inv_1
-xdummy_trim0 dummy_trim0 cell_trim0 vdd_drive 0 sg13g2_inv_1
-xdummy_trim1 dummy_trim1 cell_trim1 vdd_drive 0 sg13g2_inv_1
-xdummy_trim2 dummy_trim2 cell_trim2 vdd_drive 0 sg13g2_inv_1
-xdummy_trim3 dummy_trim3 cell_trim3 vdd_drive 0 sg13g2_inv_1
-xdummy_comp_en dummy_comp_en cell_comp_en vdd_drive 0 sg13g2_inv_1
-xdummy_valid dummy_valid cell_valid vdd_drive 0 sg13g2_inv_1
-
 .control
-save vdd#branch viref#branch vdd_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
-save cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid
+save vdd#branch vswitch#branch viref#branch vdd_seq bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
 tran 100n 120.3u
 
 * AWAKE BEFORE EN FALLS
@@ -85,10 +62,8 @@ let t_last = time[length(time) - 1]
 let finished = t_last gt toff + 99.99u
 let t_awake = toff - 0.5u
 let valid_at = 0
-let cell_valid_at = 0
 meas tran valid_at find v(valid) at=$&t_awake
-meas tran cell_valid_at find v(cell_valid) at=$&t_awake
-let awake = finished and (valid_at gt 0.5*supply) and (cell_valid_at gt 0.5*supply)
+let awake = finished and (valid_at gt 0.5*supply)
 echo "awake = $&awake"
 
 * SUPPLY CURRENT
@@ -96,19 +71,24 @@ echo "awake = $&awake"
 let t_end = toff + 100u
 let t_settled = toff + 90u
 let i_supply = 1e3
+let i_switch = 1e3
 let i_ref = 1e3
 let i_supply_settled = 1e3
+let i_switch_settled = 1e3
 let i_ref_settled = 1e3
 meas tran i_supply avg vdd#branch from=$&toff to=$&t_end
+meas tran i_switch avg vswitch#branch from=$&toff to=$&t_end
 meas tran i_ref avg viref#branch from=$&toff to=$&t_end
 meas tran i_supply_settled avg vdd#branch from=$&t_settled to=$&t_end
+meas tran i_switch_settled avg vswitch#branch from=$&t_settled to=$&t_end
 meas tran i_ref_settled avg viref#branch from=$&t_settled to=$&t_end
-let measured = (abs(i_supply) lt 1) and (abs(i_ref) lt 1) and (abs(i_supply_settled) lt 1) and (abs(i_ref_settled) lt 1)
+let measured = (abs(i_supply) lt 1) and (abs(i_switch) lt 1) and (abs(i_ref) lt 1)
+let measured = measured and (abs(i_supply_settled) lt 1) and (abs(i_switch_settled) lt 1) and (abs(i_ref_settled) lt 1)
 if measured and finished
-  let powerdown_na = 1e9*(i_ref - i_supply)
-  let settled_na = 1e9*(i_ref_settled - i_supply_settled)
-  echo "powerdown_na = $&powerdown_na"
-  echo "settled_na = $&settled_na"
+  let analog_na = 1e9*(i_ref - i_supply - i_switch)
+  let analog_settled_na = 1e9*(i_ref_settled - i_supply_settled - i_switch_settled)
+  echo "analog_na = $&analog_na"
+  echo "analog_settled_na = $&analog_settled_na"
 end
 
 * RAIL AND OUTPUTS AFTER THE FALL
@@ -121,7 +101,7 @@ if (rail gt -1) and finished
 end
 let highest = -1
 let missing = 0
-foreach output bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid cell_bias_en cell_rst1_n cell_rst2_n cell_trim0 cell_trim1 cell_trim2 cell_trim3 cell_comp_en cell_valid
+foreach output bias_en rst1_n rst2_n trim0 trim1 trim2 trim3 comp_en valid
   let level = -1
   meas tran level find v($output) at=$&t_check
   if level lt -0.5

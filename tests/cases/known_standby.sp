@@ -1,11 +1,13 @@
 power-down reading against known currents
 
-.param vdd=1.2 toff=20.3u awake_level=1.2 cell_awake_level=1.2 i_off=1u i_settled=50n i_pin=10n rst1_off=0.01 trim2_off=0.003
+.param vdd=1.2 toff=20.3u awake_level=1.2 i_off=1u i_settled=50n i_pin=10n i_switch=30n rst1_off=0.01 trim2_off=0.003
 .csparam toff={toff} supply={vdd}
 
 * MACRO CURRENT
 * 5 uA while awake, 1 uA for the first 10 us after en falls, then i_settled
 vdd vdd 0 {vdd}
+vswitch vdd vdd_switch 0
+iswitch vdd_switch 0 {i_switch}
 iload vdd 0 pwl(0 5u {toff} 5u {toff+1n} {i_off} {toff+10u} {i_off} {toff+10u+1n} {i_settled})
 
 * REFERENCE PIN
@@ -14,24 +16,15 @@ viref ref_top iref 0
 iref_sink iref 0 {i_pin}
 
 * SEQUENCER OUTPUTS
-vvalid valid 0 pwl(0 0 10u 0 10.01u {awake_level} {toff} {awake_level} {toff+10n} 0)
-vcell_valid cell_valid 0 pwl(0 0 10u 0 10.01u {cell_awake_level} {toff} {cell_awake_level} {toff+10n} 0)
+vvalid valid 0 pwl(0 0 {toff/4} 0 {toff/4+10n} {awake_level} {toff} {awake_level} {toff+10n} 0)
 vrail vdd_seq 0 pwl(0 {vdd} {toff} {vdd} {toff+50n} 0.02)
 vreset rst1_n 0 pwl(0 {vdd} {toff} {vdd} {toff+20n} {rst1_off})
-vcell_trim2 cell_trim2 0 pwl(0 {vdd} {toff} {vdd} {toff+20n} {trim2_off})
 vbias_en bias_en 0 0
 vrst2_n rst2_n 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
-vtrim2 trim2 0 0
+vtrim2 trim2 0 pwl(0 {vdd} {toff} {vdd} {toff+20n} {trim2_off})
 vtrim3 trim3 0 0
 vcomp_en comp_en 0 0
-vcell_bias_en cell_bias_en 0 0
-vcell_rst1_n cell_rst1_n 0 0
-vcell_rst2_n cell_rst2_n 0 0
-vcell_trim0 cell_trim0 0 0
-vcell_trim1 cell_trim1 0 0
-vcell_trim3 cell_trim3 0 0
-vcell_comp_en cell_comp_en 0 0
 
 .end

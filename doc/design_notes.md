@@ -80,16 +80,32 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 
 **Resets at mid-rail after en fell.** The first `wur_seqsupply` left its rail to decay through the sequencer's own leakage into 1.35 pF, and `rst1` and `rst2`, which reset high, followed it. At fast the amplifier's reset inverters on `vdd` drew 10.8 uA at mid-rail, and the macro took 884 nA averaged over the 100 us after `en` fell, while the old `standby`, which started in power-down, read 34.5 nA. The resets are now active low (`rst1_n`, `rst2_n`), so every sequencer output resets to 0 V, and an NMOS discharges `vdd_seq` while `en` is low. `standby` now starts awake and averages the 100 us after the fall, and settles at 38.1 nA at fast.
 
-**Rail discharge racing the reset.** With a minimum NMOS (0.3u/0.13u) as the discharge, the rail emptied at slow before the flops had cleared, so one output stayed at 170 mV in power-down (`standby`, slow) and every output glitched above half supply 8 ns into the next wake-up (`sequencer_wake`, slow). The discharge is now a weak 0.15u/2u device, so the reset (about 15 ns at slow) finishes first. The rows `sequencer_outputs_after_fall` and `seqsupply_outputs_off` hold it.
+**Rail discharge racing the reset.** With a minimum NMOS (0.3u/0.13u) as the discharge, the rail emptied at slow before the flops had cleared, so one output stayed at 170 mV in power-down (`standby`, slow) and every output glitched above half supply 8 ns into the next wake-up (`sequencer_wake`, slow). The discharge became a weak 0.15u/2u device, so the reset (about 15 ns at slow) finished first. Since the rail carries 45 pF of decoupling (Clock-edge dip on the logic rail, below) the reset is no longer at risk, and the rail's slow fall became the problem. With a 0.3u/0.5u discharge the rail still held 22 to 29 mV 1 us after `en` fell at fast, and the outputs of both sequencer views followed it through their leakage to 14.3 and 17.2 mV against the 10 mV of `sequencer_outputs_after_fall` (`standby`, fast). The discharge is now 0.6u/0.5u, which leaves the switch alone at 0.05 mV 1 us after the fall at fast and still lets the rail drop only 32 mV in the first 20 ns at slow. The rows `sequencer_outputs_after_fall` and `seqsupply_outputs_off` hold it.
 
 **Outputs during the rail's rise.** In `seqsupply` every output into the blocks rises for a few nanoseconds as `vdd_seq` comes up, to 148 mV at typ and 308 mV at slow (schematic), although the d_cosim view drives each buffer's input low. Each kit buffer's inner node has not yet switched while the rail is below a threshold, so its output PMOS couples the rail onto the output. The blip stays under the switching point of the blocks' input inverters and comes before `bias_en`, so it is printed (`outputs_wake_mv`) with no row.
 
-**ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and every transistor replayed alone over the last accepted step is finite. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck only. The benches therefore keep the kit cells away from clock edges on a solved rail:
+**ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and every transistor replayed alone over the last accepted step is finite. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck only. The benches therefore kept the kit cells away from clock edges on a solved rail until the options of Kit cells clocked on the switched rail (below):
 
-- `standby` starts them awake on `vdd_seq` from `.ic` with their clock held, beside the d_cosim view that wakes the blocks;
+- `standby` started them awake on `vdd_seq` from `.ic` with their clock held, beside the d_cosim view that wakes the blocks;
 - `seqsupply` holds them in reset as the rail's load while the d_cosim view sequences;
-- `current` clocks them on an ideal supply of their own with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current at typ. With 10 ns, 0.5 ns or a clock shared with the comparator the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again;
+- `current` clocked them on an ideal supply of their own with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current at typ. With 10 ns, 0.5 ns or a clock shared with the comparator the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again;
 - `sequencer_wake` (outside CI) completes with steps held to 0.25 ns at typ and fast and still stops at slow.
+
+**Clock-edge dip on the logic rail.** With the address correlator the logic holds 79 flip-flops on `vdd_seq`, and at every clock edge it draws its charge within a few nanoseconds, far faster than the header can follow. We clocked the kit cells on an ideal rail with every register flop toggling (`dout` 1010) and integrated the supply current over 50 ns from each edge:
+
+| Corner | Rising edge pC | Falling edge pC | Within |
+|---|---|---|---|
+| slow | 1.00 | 1.57 | 5 ns |
+| typ | 1.39 | 2.20 | 2 ns |
+| fast | 2.75 | 3.85 | 2 ns |
+
+At slow the falling edge drew 1.65 pC with `dout` 1100, which moves half the register and the whole compare logic, and 1.42 pC with a fixed-seed random pattern, against 1.66 pC for 1010 at the same first edge. The old 1.35 pF would have dipped by more than 1 V. The rail now carries 33 pF of thick-oxide NMOS in inversion with a 12 pF MIM over it, about 8000 um2 in all. The thin-oxide devices are three times denser (12.2 fF/um2 against 4.2) but leak through the gate while the rail is up, 0.41 nA/um2 for the PMOS and 3.8 nA/um2 for the NMOS at fast (ngspice, 1.32 V, 85 C), while the thick oxide leaks nothing measurable. The header went to 8u/0.5u so that the rail reaches 90% in 138 ns at typ, and the reset RC to 200 ns (2 pF) so that `en_seq` still follows the slower rail. `logicrail` holds the dip to 50 mV at slow, where it reads 32.2 mV, and 45.8 mV at typ. The synthesised netlist has no wire loads, and the routed clock tree and nets add to the charge, which the margin at slow has to cover. The wake-up draws 48.0 pC from `vdd` at typ (`seqsupply`), 240 nA over the 200 us window period.
+
+**Decoupling as one wide device.** The first decoupling was one `sg13_hv_nmos` of w=4000u, l=2u, ng=200, and `logicrail` read a dip of 60.4 mV at slow instead of about 34 mV. An AC run of the switch showed the rail's capacitance falling from 47 pF at 1 MHz to 35 pF at 100 MHz and 13.7 pF at 1 GHz, and neither a shorter length nor narrower fingers moved that corner. The model lumps a resistance per instance whose time constant grows with the instance's total width, so the array is now 100 units of 40u/2u with m, which hold 46.8 pF to 1 GHz, as the drawn array of unit cells would.
+
+**Kit cells clocked on the switched rail.** With `gmin=1e-15` and `chgtol=1e-15` ngspice runs the kit cells clocked on the real header with its decoupling, which stopped with a NaN node before. With the same options `tests/cases/sequencer_soft_rail.sp` (a plain 1 kohm, no decoupling) found no operating point within 20 minutes at typ and was stopped. On an ideal rail at a 10 ns largest step the clocked cells still stopped with 'timestep too small' at the third clock edge (slow, and typ with only one of the two options), and on the real rail at the first slow (20 ns) edge. `logicrail` therefore runs at a 10 ns largest step with a breakpoint every nanosecond across each slow edge. Trap integration ran as well but read the charge per edge up to 50% off.
+
+**Benches too slow with the correlator's kit cells.** With 295 kit cells in the deck every Newton iteration took about 20 ms, so `current` did not finish within 20 minutes at typ and `standby` took 15.3 minutes. Each is now a command bench (`benches/split_bench.py`) that runs the receiver with the d_cosim view and the kit cells on the switch as two decks side by side and adds their currents. The switch is counted once, in the kit cells' run. `current` takes the kit cells' clocked current from `logicrail`, awake from `.ic` with the register full and `dout` 1010, averaged over two clock periods with 1 ns edges. `standby` takes it from `standby_logic`, which starts awake from `.ic`, lets `en` fall after 1 us and averages the 100 us after. At typ `standby` read 19.75 nA against 19.93 nA from the single deck, and its two runs took 24 s and 91 s.
 
 **Measures over a window that was never reached.** `meas ... max from= to=` over a window past the last point of a stopped run returned 0 instead of failing, so `sequencer_wake` printed a collapsed rail of 0 mV from a run that had stopped at 12.5 us. Every figure over a late window now needs the run's last point past that window, and the supply readings have tests for it.
 
