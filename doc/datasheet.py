@@ -35,6 +35,7 @@ NETLIST = {
     "comparator": "schematic",
     "comparator_offset": "schematic",
     "seqsupply": "schematic",
+    "logicrail": "schematic, kit-cell logic",
     "model": "model",
     "sequencer": "RTL",
     "correlator": "RTL, on recorded step responses of the extracted core",

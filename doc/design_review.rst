@@ -473,8 +473,12 @@ hand calculations; the covering runs give the built figures.
      - The correlator's clock edges draw about 0.6 pC from the sequencer's 1.35 pF rail, a dip
        of 0.3 to 0.45 V on the outputs into the analog blocks.
      - Hidden failure
-     - RAIL_FIX
-     - RAIL_COVER
+     - ``vdd_seq`` carries 33 pF of thick-oxide NMOS (100 units of 40u/2u) with a 12 pF MIM
+       over it, the header is 8u/0.5u and the reset RC 200 ns (Design notes, Clock-edge dip
+       on the logic rail). The kit cells run clocked on the real header.
+     - ``logic_rail_dip`` at slow (32.2 mV in the bench's own run, against 50 mV; 45.8 mV at
+       typ and 84 mV at fast in runs without a row, where the faster cells draw more charge);
+       the ``seqsupply`` rows at every corner.
    * - E5
      - An address run on transistors takes 22 minutes a corner with a dense address, and the
        flow covered the sequencer alone.
@@ -559,20 +563,27 @@ specification and that plan, by hand calculation from the kit's Liberty and no s
        ``dout`` toggling 1010 (every shift flop toggles) and about 1.2 pC at a rising one, so
        12 pF dips about 180 mV and 50 mV needs about 45 pF.
      - Blocks the rail row as sized
-     - CHARGE_FIX
-     - CHARGE_COVER
+     - Measured on the kit cells on an ideal rail: 1.57 pC at slow, 2.20 pC at typ and
+       3.85 pC at fast on the falling edge with ``dout`` 1010; 1100 and a random pattern draw
+       no more at slow. The decoupling is sized from these figures (E4).
+     - ``logic_rail_dip`` at slow; Design notes, Clock-edge dip on the logic rail.
    * - G5
      - The decoupling capacitor's charge is drawn at every wake and dumped at every
        power-down, and neither the active-current row nor the power-down row sees it.
      - Hidden failure
-     - WAKE_FIX
-     - WAKE_COVER
+     - ``seqsupply`` prints the charge drawn from ``vdd`` between ``en`` rising and the first
+       clock edge and its average over the 200 us period (48.0 pC, 240 nA, at typ with the
+       logic's kit cells on the rail; 37.1 pC at slow without them, Design notes, Logic left
+       off the switch bench's rail). The datasheet gives no duty-cycled average yet.
+     - ``seqsupply`` (printed, no row).
    * - G6
      - A rail dip moves the clock inverter's threshold, so a slow ``clk`` edge could clock
        the 69 flops twice.
      - Hidden failure with real edges
-     - CLOCK_FIX
-     - CLOCK_COVER
+     - Checked rather than changed: with the rail decoupled, the kit cells shift exactly once a
+       period with 1 ns and with 20 ns clock edges at slow.
+     - ``logic_shifts_fast_edges``, ``logic_shifts_slow_edges`` and
+       ``logic_register_contents`` at slow.
    * - G7
      - ``comp_en`` rises after the 14 us edge, so the sample at 14.5 us could be the latch's
        state from before the enable.

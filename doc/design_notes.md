@@ -87,7 +87,7 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 **ngspice stops with the kit-cell sequencer switching.** With the kit-cell sequencer on a rail that ngspice must solve (behind the header, or a plain 1 kohm), the transient stops with a NaN node at every retry soon after the reset releases (`tests/cases/sequencer_soft_rail.sp` stops at 324 ns). Bisection found no single culprit: the deck passes with only the flip-flops or only the gates on the soft rail, and every transistor replayed alone over the last accepted step is finite. Tolerances, integration order, solver, shunts and wire loads made no difference, and a step held to 1 ns passes the small deck only. The benches therefore kept the kit cells away from clock edges on a solved rail until the options of Kit cells clocked on the switched rail (below):
 
 - `standby` started them awake on `vdd_seq` from `.ic` with their clock held, beside the d_cosim view that wakes the blocks;
-- `seqsupply` holds them in reset as the rail's load while the d_cosim view sequences;
+- `seqsupply` held them in reset as the rail's load while the d_cosim view sequenced, until the decoupling (below);
 - `current` clocked them on an ideal supply of their own with `en_seq` from the real switch and a step held to 1 ns, which adds 0.17 uA of clocked current at typ. With 10 ns, 0.5 ns or a clock shared with the comparator the same deck stopped at 16.0, 5.0 and 5.5 us, so a later change to the blocks can stop it again;
 - `sequencer_wake` (outside CI) completes with steps held to 0.25 ns at typ and fast and still stops at slow.
 
@@ -102,6 +102,8 @@ The next three attempts cut the thin oxide on the first gates. The bench device 
 At slow the falling edge drew 1.65 pC with `dout` 1100, which moves half the register and the whole compare logic, and 1.42 pC with a fixed-seed random pattern, against 1.66 pC for 1010 at the same first edge. The old 1.35 pF would have dipped by more than 1 V. The rail now carries 33 pF of thick-oxide NMOS in inversion with a 12 pF MIM over it, about 8000 um2 in all. The thin-oxide devices are three times denser (12.2 fF/um2 against 4.2) but leak through the gate while the rail is up, 0.41 nA/um2 for the PMOS and 3.8 nA/um2 for the NMOS at fast (ngspice, 1.32 V, 85 C), while the thick oxide leaks nothing measurable. The header went to 8u/0.5u so that the rail reaches 90% in 138 ns at typ, and the reset RC to 200 ns (2 pF) so that `en_seq` still follows the slower rail. `logicrail` holds the dip to 50 mV at slow, where it reads 32.2 mV, and 45.8 mV at typ. The synthesised netlist has no wire loads, and the routed clock tree and nets add to the charge, which the margin at slow has to cover. The wake-up draws 48.0 pC from `vdd` at typ (`seqsupply`), 240 nA over the 200 us window period.
 
 **Decoupling as one wide device.** The first decoupling was one `sg13_hv_nmos` of w=4000u, l=2u, ng=200, and `logicrail` read a dip of 60.4 mV at slow instead of about 34 mV. An AC run of the switch showed the rail's capacitance falling from 47 pF at 1 MHz to 35 pF at 100 MHz and 13.7 pF at 1 GHz, and neither a shorter length nor narrower fingers moved that corner. The model lumps a resistance per instance whose time constant grows with the instance's total width, so the array is now 100 units of 40u/2u with m, which hold 46.8 pF to 1 GHz, as the drawn array of unit cells would.
+
+**Logic left off the switch bench's rail.** With the 45 pF decoupling and the 295 kit cells of the logic held in reset on `vdd_seq`, `seqsupply` found no operating point at slow ('timestep too small' at the initial timepoint, and at 26 ns with `gmin=1e-15` and `chgtol=1e-15`), and took 6 to 7 minutes at typ and fast. The cells' capacitance is a few pF against the rail's 45 pF, so `seqsupply` now runs the switch with the d_cosim view and the blocks' input inverters only, in about 7 s at slow, where every row holds (rail at 90% in 130 ns, `en_seq` at 262 ns, rail at 0.2 uV 10 us after `en` falls). Its wake charge (37.1 pC at slow) therefore leaves out the logic's own; `logicrail` and `standby` run the kit cells on the rail.
 
 **Kit cells clocked on the switched rail.** With `gmin=1e-15` and `chgtol=1e-15` ngspice runs the kit cells clocked on the real header with its decoupling, which stopped with a NaN node before. With the same options `tests/cases/sequencer_soft_rail.sp` (a plain 1 kohm, no decoupling) found no operating point within 20 minutes at typ and was stopped. On an ideal rail at a 10 ns largest step the clocked cells still stopped with 'timestep too small' at the third clock edge (slow, and typ with only one of the two options), and on the real rail at the first slow (20 ns) edge. `logicrail` therefore runs at a 10 ns largest step with a breakpoint every nanosecond across each slow edge. Trap integration ran as well but read the charge per edge up to 50% off.
 
