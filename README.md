@@ -44,13 +44,17 @@ signoff/devwakereceiver.toml`, with the bench that printed each:
 | Chain's detector level at its first '1' over `detector_loaded` at the same corner | 0.97 to 1.03 | 0.998 | 0.998 | 0.987 | `chain` | extracted core |
 | Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.100 / 0.100 mV | -0.089 / 0.086 mV | -0.110 / 0.113 mV | `offset` | extracted core |
 | Drift over 100 us at code 8, the threshold's movement between trip searches, worst of 10 samples, estimated gate-current imbalance on `fg1p` / on `fg1n` | within 0.4 mV | | | -0.171 / +0.132 mV | `drift`, `drift_replica` | extracted core |
-| Active current, with the kit-cell sequencer's clocked current | at most 26 uA | 12.98 uA | | | `current` | extracted core |
-| Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 55.4 nA | `standby` | extracted core |
+| Active current, with the kit-cell logic's clocked current (sequencer and correlator, `dout` 1010, averaged over two clock periods in its own run) | at most 26 uA | 16.48 uA | | | `current` | extracted core, kit-cell logic |
+| Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 56.7 nA | `standby` | extracted core, kit-cell logic |
 | Phase margin, stage 1 / stage 2 | at least 60 deg | 130 / 116 deg | 127 / 115 deg | 133 / 118 deg | `stability` | schematic stages |
 | Model trip power minus transistor trip power, code 8 | within 1.0 dB | +0.26 dB | +0.50 dB | | `model` | model against extracted core |
 | Model sensitivity at a bit error rate of 1e-3, half-signal code (stretch) | at most -46 dBm | | -50.0 dBm at 85 C | | `model` | model |
-| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | `sequencer` | RTL |
-| Route violations; worst setup and hold slack, slow and fast Liberty with 5% derate | 0; at least 0 ns | 0; setup 598.8 / 599.4 ns, hold 0.384 / 0.102 ns (slow / fast) | | | `flow` | routed layout |
+| Sequencer bench failures / unknown outputs after reset (sequencer and correlator) | 0 / 0 | 0 / 0 | | | `sequencer` | RTL |
+| Correlator bench failures, 27 cases at 10 edge phases on each corner's recorded step response; flip-flops | 0; at most 70 | 0; 69 | | | `correlator` | RTL |
+| Own address 0x8002 at -40 dBm, `tol` 0: rises of `match`; bit errors | exactly 1; 0 | 1; 0 | 1; 0 | 1; 0 | `chain_address` | extracted core |
+| Wake-up with a '1' as the first bit / `valid` to `match` | at most 20 us / 61.5 to 64.5 us | 16.0 / 63.5 us | 16.0 / 63.5 us | 16.0 / 63.5 us | `chain_address` | extracted core |
+| Logic rail dip at the clock edges, every register flop toggling | at most 50 mV | | 32.2 mV | | `logicrail` | kit-cell logic |
+| Route violations; worst setup and hold slack, slow and fast Liberty with 5% derate, each corner with its own and the stock flow's wire RC | 0; at least 0 ns | 0; setup 200.1 / 200.0 ns, hold 0.388 / 0.103 ns (slow / fast) | | | `flow` | routed layout |
 
 For sampled rows the two ends of mean plus or minus 3 sigma are given. The project's own rows
 (detector, noise, gain and bandwidth, threshold, reset settling, comparator) and the crossings'
@@ -135,16 +139,19 @@ path in every deck; `make rtl` stops in such a checkout. The test command is `ma
 
 ## Bench run times
 
-Wall time of one run on this machine, one ngspice thread a run, taken from the run folders of the CI run unless the note says otherwise.
+The times of the correlator's benches and of the kit-cell benches below come from the clean-clone CI run of bfd5966, whose first 30 minutes shared the cores with other ngspice runs, so they read high; the rest come from the run of 41892d2.
 
 | Bench | One run | Note |
 |---|---|---|
 | `model` | 7.0 to 7.2 min | typ and slow, its block benches and two single-bit chain runs on two processes; 143 s at slow and 85 C, which runs no chain |
 | `chain` | 8.6 to 8.8 min | one run a corner, the chain deck at `xtrtol` 12 and `detector_loaded` side by side |
-| `current` | 5.2 min | typ; the step is held to 1 ns for the kit-cell sequencer beside the blocks |
+| `current` | 10.4 min | typ; the receiver with the d_cosim logic (54 s) beside the kit-cell logic clocked on its switched rail (626 s) |
+| `chain_address` | 16.7 to 18.3 min | one run a corner, at the chain's step |
+| `logicrail` | 8.6 min | slow; the kit-cell logic clocked on its decoupled rail, 1 ns and 20 ns clock edges |
+| `correlator` | 14 s | the cocotb bench on the recorded step responses of three corners |
 | `detector_loaded` | 94 to 144 s | the detector driving the amplifier in hold, run inside `chain` and `model`; a bench of its own only for `make predict` |
-| `standby` | 113 to 144 s | one run a corner |
-| `seqsupply` | 63 to 85 s | one run a corner |
+| `standby` | 3.8 to 5.8 min | one run a corner; the receiver and the kit-cell logic on the switch side by side |
+| `seqsupply` | 7 to 9 s | one run a corner, without the kit cells (Design notes, Logic left off the switch bench's rail) |
 | `flow` | 85 s | the stock OpenROAD flow and its timing at the slow and fast Liberty corners |
 | `detector` | 105 to 130 s | one run for each match (tuned, 10% high, 10% low) at each corner, driving the amplifier in hold |
 | `drift`, `drift_replica` | 42 to 72 s a sample | 10 samples at fast |

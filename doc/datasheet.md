@@ -77,36 +77,46 @@ Rows of the specification:
 | wakes from power-down without carrier, then decodes 101 at -40 dBm (typical) | at most 0 |  | 0 |  |  | `chain` | extracted core |
 | wakes from power-down without carrier, then decodes 101 at -40 dBm | at most 0 |  | 0 | 0 | 0 | `chain` | extracted core |
 | enable to first valid bit | at most 20 | us | 15 | 15 | 15 | `chain` | extracted core |
-| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.1 / 0.0996 | -0.0895 / 0.086 | -0.11 / 0.113 | `offset` | extracted core |
+| residual offset after auto-zero, input-referred with the comparator, mean and three sigma | within 0.6 | mV | -0.1 / 0.0996 | -0.0902 / 0.0864 | -0.11 / 0.113 | `offset` | extracted core |
 | offset before auto-zero, input-referred, printed only | printed only | mV | -9.77 / 9.87 | -9.83 / 9.88 | -9.7 / 9.83 | `offset` | extracted core |
-| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | -0.171 to -0.16 | `drift` | extracted core |
-| supply current while receiving | at most 26 | uA | 12.98 |  |  | `current` | extracted core |
-| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 55.37 | `standby` | extracted core |
+| input-referred differential floating-gate drift over the 100 us window | within 0.4 | mV |  |  | -0.171 to -0.156 | `drift` | extracted core |
+| supply current while receiving | at most 26 | uA | 16.48 |  |  | `current` | extracted core |
+| analog blocks on transistors plus the sequencer's library leakage | at most 150 | nA |  |  | 56.74 | `standby` | extracted core |
 | first floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 130.4 | 127.6 | 133.6 | `stability` | schematic stages |
 | second floating-gate stage, loop with its feedback capacitor | at least 60 | deg | 116.4 | 114.8 | 118.3 | `stability` | schematic stages |
-| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.2564 | 0.5049 |  | `model` | model |
+| model trip power minus transistor trip power (square law through single-bit runs at -40 and -46 dBm) | within 1 | dB | 0.2563 | 0.5049 |  | `model` | model |
 | model input power for a 1e-3 bit error rate at slow and 85 C, mean offset, code nearest half the signal (kT/C and .noise estimates) | at most -46 (stretch) | dBm |  | -50.04 (temp=85) |  | `model` | model |
 | failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | `sequencer` | RTL |
 | violations left after detailed routing | at most 0 |  | 0 |  |  | `flow` | routed layout |
-| flow setup slow | at least 0 | ns | 598.8 |  |  | `flow` | routed layout |
-| flow hold slow | at least 0 | ns | 0.3836 |  |  | `flow` | routed layout |
-| flow setup fast | at least 0 | ns | 599.4 |  |  | `flow` | routed layout |
-| flow hold fast | at least 0 | ns | 0.1016 |  |  | `flow` | routed layout |
+| flow setup slow | at least 0 | ns | 200.1 |  |  | `flow` | routed layout |
+| flow hold slow | at least 0 | ns | 0.388 |  |  | `flow` | routed layout |
+| flow setup fast | at least 0 | ns | 200 |  |  | `flow` | routed layout |
+| flow hold fast | at least 0 | ns | 0.1028 |  |  | `flow` | routed layout |
 
 Rows of the project, each block's own figures:
 
 | Row | Limit | Unit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| detector level of the chain at its first '1' (1.6 to 2 us into the bit) over that of the detector into the amplifier in hold (detector_loaded deck) run beside it at the same corner, which shows that the chain's step reads the carrier | 0.97 to 1.03 |  | 0.9979 | 0.9984 | 0.987 | `chain` | extracted core |
-| en rising to vdd_seq at 90% of the supply, before the first rising clock edge 1 us after en | at most 1000 | ns | 12.71 | 15.3 | 10.71 | `seqsupply` | schematic |
-| en rising to the release of en_seq, before the first rising clock edge 1 us after en | at most 1000 | ns | 43.48 | 59.01 | 33.3 | `seqsupply` | schematic |
-| en_seq released after vdd_seq reaches 90% of the supply, so every flop leaves reset on a full rail | at least 0 | ns | 30.77 | 43.71 | 22.59 | `seqsupply` | schematic |
+| detector level of the chain at its first '1' (1.6 to 2 us into the bit) over that of the detector into the amplifier in hold (detector_loaded deck) run beside it at the same corner, which shows that the chain's step reads the carrier | 0.97 to 1.03 |  | 0.9978 | 0.9983 | 0.9869 | `chain` | extracted core |
+| rises of match in a window that receives its own legal address 0x8002 at -40 dBm and tol 0, first bit a '1' from 0.37 us after valid, through the correlator in d_cosim | 1 to 1 |  | 1 | 1 | 1 | `chain_address` | extracted core |
+| en rising to the first decision after which every decision is right, with a '1' as the first bit (Design review, D4); decisions within 0.75 us after a bit edge or 0.25 us before one are not judged | at most 20 | us | 16 | 16 | 16 | `chain_address` | extracted core |
+| address bits whose decision nearest the bit centre is wrong or missing | at most 0 |  | 0 | 0 | 0 | `chain_address` | extracted core |
+| valid rising to match; the earliest window of 62 decisions that holds the address is complete with the sample at 62.5 us, so match must follow within two clocks of it and never before the 62nd sample | 61.5 to 64.5 | us | 63.5 | 63.5 | 63.5 | `chain_address` | extracted core |
+| en rising to vdd_seq at 90% of the supply, before the first rising clock edge 1 us after en | at most 1000 | ns | 127.2 | 130.3 | 122.4 | `seqsupply` | schematic |
+| en rising to the release of en_seq, before the first rising clock edge 1 us after en | at most 1000 | ns | 205.6 | 262.1 | 164.4 | `seqsupply` | schematic |
+| en_seq released after vdd_seq reaches 90% of the supply, so every flop leaves reset on a full rail | at least 0 | ns | 78.42 | 131.8 | 42.02 | `seqsupply` | schematic |
 | valid high before en falls, so the fall starts from the awake state | at least 1 |  | 1 | 1 | 1 | `seqsupply` | schematic |
-| highest sequencer output into the always-on blocks from 1 us to 10 us after en falls, far below their input inverters' threshold; the falling rail pulls cleared outputs slightly below 0 V | -300 to 50 | mV | 8.642 | -36.94 | 2.158 | `seqsupply` | schematic |
-| vdd_seq 10 us after en falls, discharged to within 50 mV of vss | within 50 | mV | 0.02537 | 0.02066 | 0.1404 | `seqsupply` | schematic |
+| highest sequencer output into the always-on blocks from 1 us to 10 us after en falls, far below their input inverters' threshold; the falling rail pulls cleared outputs slightly below 0 V | -300 to 50 | mV | 8.338 | -37.3 | 2.088 | `seqsupply` | schematic |
+| vdd_seq 10 us after en falls, discharged to within 50 mV of vss | within 50 | mV | 0.0006199 | 0.0002073 | 0.01184 | `seqsupply` | schematic |
+| lowest vdd_seq at the clock edges, below vdd, with the kit-cell sequencer and correlator clocked on the switched rail and every register flop toggling (dout 1010), over 3 periods with 1 ns and 2 with 20 ns clock edges; the synthesised netlist carries no wire loads | at most 50 | mV |  | 32.18 |  | `logicrail` | schematic, kit-cell logic |
+| decisions counted over three clock periods with 1 ns edges, one for each period | 3 to 3 |  |  | 3 |  | `logicrail` | schematic, kit-cell logic |
+| decisions counted over two clock periods with 20 ns edges, one for each period | 2 to 2 |  |  | 2 |  | `logicrail` | schematic, kit-cell logic |
+| places of the decision register that differ from the alternating decisions fed in, read after the 1 ns and after the 20 ns edges | at most 0 |  |  | 0 |  | `logicrail` | schematic, kit-cell logic |
+| cycles whose match differs from the model of the correlator's rules, plus runs whose model outcome is not the one that the scenario intends, over every scenario, bit phase and corner's step response | at most 0 |  | 0 |  |  | `correlator` | RTL, on recorded step responses of the extracted core |
+| storage cells of wur_correlator alone after a generic Yosys synthesis | at most 70 |  | 69 |  |  | `correlator` | RTL, on recorded step responses of the extracted core |
 | both sequencer views awake just before en falls, so the power-down average starts from the awake state | at least 1 |  | 1 | 1 | 1 | `standby` | extracted core |
-| highest sequencer output into the always-on blocks 1 us after en falls, which shows the flops cleared before the rail went; the falling rail pulls cleared outputs slightly below 0 V | -300 to 10 | mV | -26.39 | -35.73 | 2.258 | `standby` | extracted core |
+| highest sequencer output into the always-on blocks 1 us after en falls, which shows the flops cleared before the rail went; the falling rail pulls cleared outputs slightly below 0 V | -300 to 10 | mV | -26.29 | -35.33 | 2.358 | `standby` | extracted core |
 | detector differential level at -40 dBm, match tuned, driving the amplifier in hold | at least 3 | mV | 7.545 | 9.485 | 6.314 | `detector` | extracted core |
 | detector level at -40 dBm with the node capacitance 10% above the tuned value, driving the amplifier in hold | at least 3 | mV | 5.371 (detune=1.1) | 6.746 (detune=1.1) | 4.468 (detune=1.1) | `detector` | extracted core |
 | detector level at -40 dBm with the node capacitance 10% below the tuned value, driving the amplifier in hold | at least 3 | mV | 5.727 (detune=0.9) | 7.165 (detune=0.9) | 4.84 (detune=0.9) | `detector` | extracted core |
@@ -138,6 +148,9 @@ Rows of the project, each block's own figures:
 | lowest of the core's top nodes st1, st2, str1 and str2 at the reset operating point; the benches join the well junction estimate to them by name, and a name missing from the netlist would leave it on a new node at 0 V | at least 0.2 | V | 0.6627 | 0.8146 | 0.5049 | `amplifier` | extracted core |
 | detector level at -40 dBm, match tuned, driving the amplifier in hold (detector_loaded deck, run inside chain), the level that the model takes | at least 3 | mV | 7.809 | 9.769 | 6.567 | `chain` | extracted core |
 | detector level of the model's -40 dBm trip run over that of the detector into the amplifier in hold (detector_loaded) at the detector bench's step | 0.97 to 1.03 |  | 0.9974 | 0.9974 |  | `model` | model |
+| comparator decision at the centre of the -40 dBm single-bit trip run (1 expected) | at least 1 |  | 1 | 1 |  | `model` | model |
+| comparator decision at the centre of the -46 dBm single-bit trip run (1 expected): code 8 trips 1 to 2 dB below -46 dBm at typ and slow on transistors, so this bit still clears the threshold by 0.4 mV or more, and a 0 means that the comparator disagrees with the stage-1 margin that the trip power is read from | at least 1 |  | 1 | 1 |  | `model` | model |
+| model margin of a '0' after a '1' at -40 dBm and code 8: threshold and mean offset, less the '1' left at the decision and the drift; it must hold the offset share of 0.6 mV and five sigma of 80 uV noise | at least 1 | mV |  | 1.687 (temp=85) |  | `model` | model |
 | comparator decision time with 1 mV input at 0.12 V and 0.45 V common mode | at most 200 | ns | 5.871 | 8.736 | 4.818 | `comparator` | schematic |
 | wrong or missing comparator decisions over the bench's steps | at most 0 |  | 0 | 0 | 0 | `comparator` | schematic |
 | comparator input offset at 0.12 V common mode, mean and three sigma (sigma at most 5 mV) | within 15 | mV | -5.05 / 6.24 |  |  | `comparator_offset` | schematic |
@@ -216,6 +229,17 @@ rises when `tol` or fewer of the 16 bits are wrong, once 62 decisions have been 
   moves the count by two at most, so `match` stays low for any other address.
 - The reset stores whatever the detector sees, so a window misses if a carrier bit of any copy
   covers `rst1` or `rst2` (10 and 11 us after `en`).
+- The correlator has no frame mark, so it also compares the windows that span two copies of
+  another node's address with the silence between them. An address must differ in more than
+  `tol` bits from every such window of every other node's copies.
+- `match` changes on falling clock edges and clears within nanoseconds of `en` falling. The chip
+  must sample it while `en` is high, at the latest on the next rising clock edge, or keep `en`
+  high once it has risen.
+- The pairs stay inside their bits only while the transmitter's bit clock and `clk` agree to
+  about 2%. Over the 64 us of an address the pairs then move by at most 1.3 us, which leaves one
+  clock of the bit's settled part for them (a hand calculation from the recorded step responses).
+- Each accepted error raises the false-match rate about tenfold (Rates), so `tol` 0 or 1 suits
+  most networks.
 - A transmitter repeats its address with a fixed copy period P. From one window to the next the
   copies move by 200 us mod P against the window, so a period that leaves few such steps
   (100 us, or 80 us with its 40 us step) keeps some transmitter phases out of every window. A
@@ -267,9 +291,6 @@ These rows of `signoff/pending` are not met or not built, with their reasons:
 - `stability_schematic_stages`: the stability bench breaks each loop at its Cf plate, which the drawn core closes inside, so both phase-margin rows run on the schematic stages without wiring capacitance; the extracted core's amplifier rows and the trim step's overshoot (under 1% everywhere) are the checks on the drawn loops
 - `model_offset_sigma`: the model bench and make predict run the offset and drift decks once without mismatch, which gives the mean offset and the drift of the stated gate-current imbalance on fg1p alone, with no mismatch; they give the model no offset sigma, since 30 samples at about 33 s each would add about 8 minutes on two processes; the datasheet takes the sigma and the drift bound from the offset and drift rows
 - `crossing_seqsupply_outputs_ff_hv_cold`: make crossings: at ff, 1.32 V and -40 C (bcs) the sequencer's outputs into the always-on blocks float up to 56.1 mV by 10 us after en falls against at most 50 mV (seqsupply_outputs_off), and peak at 76.1 mV 17 us after the fall in a run to 100 us; the rail is discharged to 0.03 mV and standby settles at 3.3 nA there; no locked corner pairs fast devices with the cold end
-- `wur_correlator`: not built: the 16-bit address correlator, with its RTL, cocotb bench, reset test, planted fault, flow, the chain_address rows with a leading '1' (Design review, D4 and E1 to E5) and the model's packet figures
-- `model_stretch_apart`: not built: the model bench still runs its stretch sensitivity search in the same try as the binding trip comparison, and no circuit fault moves a figure of the model that has its own row (Design review, D9)
-- `flow_corner_parasitics`: not built: the flow times the slow and fast Liberty corners with one set of wire parasitics (Design review, D10)
 - `wur_detector_drawn`: not built: the detector is not drawn, so no configuration of kind analog includes its locked limits (detector_level on the extracted detector, DRC and LVS)
 - `wur_bias_drawn`: not built: the bias mirrors are not drawn, so no configuration of kind analog includes their locked limits
 - `wur_comparator_drawn`: not built: the comparator is not drawn, so no configuration of kind analog includes its locked limits
