@@ -34,15 +34,15 @@ core's well junctions to `vss`, which neither the extraction nor the transistor 
 (Design notes, Well junctions in no netlist). `stability` breaks each loop at its Cf
 plate, which the drawn core closes inside, so it runs on the schematic stages. signoff prints
 every row of the models configuration "on the schematic" because undrawn blocks are in each
-bench. The main rows of the specification, from the CI run of `signoff run
-signoff/devwakereceiver.toml`, with the bench that printed each:
+bench. The main rows of the specification, from the clean-clone CI run of bfd5966 (`signoff run
+signoff/devwakereceiver.toml`), with the bench that printed each and its netlist:
 
 | Row | Limit | typ | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Chain bit errors, wake from power-down then 0, 1, 0, 1 at -40 dBm | 0 | 0 | 0 | 0 | `chain` | extracted core |
 | Wake-up, `en` to the first decision after which all are right | at most 20 us | 15.0 us | 15.0 us | 15.0 us | `chain` | extracted core |
 | Chain's detector level at its first '1' over `detector_loaded` at the same corner | 0.97 to 1.03 | 0.998 | 0.998 | 0.987 | `chain` | extracted core |
-| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.100 / 0.100 mV | -0.089 / 0.086 mV | -0.110 / 0.113 mV | `offset` | extracted core |
+| Residual offset, 30 samples, mean plus or minus 3 sigma | within 0.6 mV | -0.100 / 0.100 mV | -0.090 / 0.086 mV | -0.110 / 0.113 mV | `offset` | extracted core |
 | Drift over 100 us at code 8, the threshold's movement between trip searches, worst of 10 samples, estimated gate-current imbalance on `fg1p` / on `fg1n` | within 0.4 mV | | | -0.171 / +0.132 mV | `drift`, `drift_replica` | extracted core |
 | Active current, with the kit-cell logic's clocked current (sequencer and correlator, `dout` 1010, averaged over two clock periods in its own run) | at most 26 uA | 16.48 uA | | | `current` | extracted core, kit-cell logic |
 | Power-down current, average over the 100 us after `en` falls | at most 150 nA | | | 56.7 nA | `standby` | extracted core, kit-cell logic |
